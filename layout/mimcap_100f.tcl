@@ -4,4 +4,3 @@ source lib/nutcap/nutcap.tcl
 nutcap::begin mimcap_100f
 nutcap::mimcap w 6.9 l 6.9
 nutcap::finish mimcap_100f {top bot}
-quit -noprompt

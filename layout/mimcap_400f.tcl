@@ -4,4 +4,3 @@ source lib/nutcap/nutcap.tcl
 nutcap::begin mimcap_400f
 nutcap::mimcap w 14 l 14
 nutcap::finish mimcap_400f {top bot}
-quit -noprompt

@@ -5,4 +5,3 @@ source lib/nutcap/nutcap.tcl
 nutcap::begin tgate_min
 nutcap::tgate wn 0.42 wp 0.42 l 0.5 nf 2
 nutcap::finish tgate_min {a b phi phib vdd vss}
-quit -noprompt

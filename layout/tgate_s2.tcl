@@ -6,4 +6,3 @@ source lib/nutcap/nutcap.tcl
 nutcap::begin tgate_s2
 nutcap::tgate wn 2.5 wp 5.0 l 0.5 nf 4
 nutcap::finish tgate_s2 {a b phi phib vdd vss}
-quit -noprompt

@@ -159,6 +159,24 @@ proc nutcap::mosrow {args} {
         set k [expr {$j + 1}]
     }
 
+    # Tie off the end dummies: each outermost column's met1 runs up into the
+    # tie net's gate bar beside it, so gate and outer diffusion are one net.
+    if {$dummies > 0} {
+        set bars [dict get $gate_bars $tie]
+        foreach k [list 0 $nf] bar [list [lindex $bars 0] [lindex $bars end]] {
+            set x1 [expr {$e + $k * $pitch}]
+            set xm [expr {$x1 + $c / 2.0}]
+            set mw [expr {max($c + 2 * [rule m1.4], $v1)}]
+            lassign $bar lay bx1 by1 bx2 by2
+            # bar is in absolute, mirrored coordinates: take it back to the frame.
+            set fy1 [expr {$gside eq "down" ? $w - ($by2 - $y) : $by1 - $y}]
+            set fy2 [expr {$gside eq "down" ? $w - ($by1 - $y) : $by2 - $y}]
+            lappend drawn [_rp metal1 [expr {$xm - $mw / 2.0}] $cy2 [expr {$xm + $mw / 2.0}] $fy2]
+            lappend drawn [_rp metal1 [expr {min($xm - $mw / 2.0, $bx1 - $x)}] $fy1 \
+                               [expr {max($xm + $mw / 2.0, $bx2 - $x)}] $fy2]
+        }
+    }
+
     # Devices as the extractor will see them: d = right gap, s = left gap.
     set devices {}
     for {set k 0} {$k < $nf} {incr k} {

@@ -1,0 +1,210 @@
+# Tests of the Nutcap library procs (lib/nutcap), with Magic's paint, box and
+# label commands replaced by recorders, so that the procs run in tclsh and the
+# painted boxes can be read back.  One test below runs real Magic (DRC and
+# extraction of a mosrow with end dummies).
+
+namespace eval magic {
+    variable cur {}
+    variable painted {}
+    variable labels {}
+    proc box {args} {
+        variable cur
+        if {[lindex $args 0] eq "values"} {
+            set cur [lmap v [lrange $args 1 end] {string map {um {}} $v}]
+        }
+    }
+    proc paint {layer} { variable cur; variable painted; lappend painted [list $layer {*}$cur] }
+    proc label {net args} { variable cur; variable labels; lappend labels [list $net {*}$cur] }
+    proc reset {} { variable painted {}; variable labels {} }
+    proc of {layer} { variable painted; lmap p $painted {expr {[lindex $p 0] eq $layer ? $p : [continue]}} }
+}
+source lib/nutcap/rules.tcl
+source lib/nutcap/mosrow.tcl
+source lib/nutcap/guardring.tcl
+source lib/nutcap/tgate.tcl
+source lib/nutcap/mimcap.tcl
+
+# ---- rules ----
+test rule-known {a rule is read in um} -body {
+    nutcap::rule poly.13
+} -result 0.50
+test rule-unknown {an unknown rule name fails} -body {
+    nutcap::rule poly.99
+} -returnCodes error -match glob -result "*unknown rule 'poly.99'*"
+test rule-garbled {a garbled length fails} -body {
+    nutcap::grid 0.5x
+} -returnCodes error -match glob -result "*not a length*"
+test paint-empty {an empty box fails} -body {
+    nutcap::paint metal1 1 1 1 2
+} -returnCodes error -match glob -result "*empty box*"
+
+# ---- guardring ----
+test ring-zero {a ring around a box of zero size fails} -body {
+    nutcap::guardring type p box {0 0 0 2} net vss
+} -returnCodes error -match glob -result "*zero or negative size*"
+test ring-negative {a ring around a box of negative size fails} -body {
+    nutcap::guardring type p box {0 2 3 1} net vss
+} -returnCodes error -match glob -result "*zero or negative size*"
+test ring-garbled {a garbled box fails} -body {
+    nutcap::guardring type p box {0 0 x 1} net vss
+} -returnCodes error -match glob -result "*not a number*"
+test ring-type {an unknown tap type fails} -body {
+    nutcap::guardring type q box {0 0 1 1} net vss
+} -returnCodes error -match glob -result "*type must be p or n*"
+test ring-closed {the ring's tap, li1 and met1 each close around the box} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::guardring type p box {0 0 3 2} net vss]
+    set ok {}
+    foreach layer {mvpsd locali metal1} {
+        # Four sides whose union covers the frame between inner and outer edges.
+        lassign [dict get $r ring] ox1 oy1 ox2 oy2
+        lassign [dict get $r inner] ix1 iy1 ix2 iy2
+        # A box covers a frame side if it reaches every edge of it (1 nm slack).
+        set s [magic::of $layer]
+        set got {}
+        foreach side [list [list $ox1 $oy1 $ox2 $iy1] [list $ox1 $iy2 $ox2 $oy2] \
+                          [list $ox1 $oy1 $ix1 $oy2] [list $ix2 $oy1 $ox2 $oy2]] {
+            lassign $side sx1 sy1 sx2 sy2
+            set n 0
+            foreach b $s {
+                lassign $b l x1 y1 x2 y2
+                if {$x1 <= $sx1 + 1e-3 && $y1 <= $sy1 + 1e-3 && $x2 >= $sx2 - 1e-3 && $y2 >= $sy2 - 1e-3} { incr n }
+            }
+            lappend got [expr {$n > 0}]
+        }
+        lappend ok [expr {[lsort -unique $got] eq "1"}]
+    }
+    list $ok [expr {[lindex [dict get $r inner] 0] <= -[nutcap::rule difftap.15b]}]
+} -result {{1 1 1} 1}
+test ring-nwell {an n-tap ring sits in an nwell difftap.19 beyond the tap} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::guardring type n box {0 0 3 2} net vdd]
+    lassign [lindex [magic::of nwell] 0] l x1 y1 x2 y2
+    lassign [dict get $r ring] ox1 oy1 ox2 oy2
+    format %.3f [expr {$ox1 - $x1}]
+} -result 0.330
+
+# ---- mosrow ----
+test mosrow-narrow {a finger under the 5 V minimum width fails with the rule} -body {
+    nutcap::mosrow type n w 0.30 l 0.5 gates {g} sd {s d} buses {s d}
+} -returnCodes error -match glob -result "*w = 0.30 um is under the minimum 0.42 um (difftap.2)*"
+test mosrow-short {a gate under the 5 V minimum length fails with the rule} -body {
+    nutcap::mosrow type n w 1 l 0.15 gates {g} sd {s d} buses {s d}
+} -returnCodes error -match glob -result "*l = 0.15 um is under the 5 V minimum 0.50 um (poly.13)*"
+test mosrow-garbled {a garbled width fails} -body {
+    nutcap::mosrow type n w wide l 0.5 gates {g} sd {s d} buses {s d}
+} -returnCodes error -match glob -result "*w 'wide' is not a length*"
+test mosrow-sd-count {source/drain nets must number the gates plus one} -body {
+    nutcap::mosrow type n w 1 l 0.5 gates {g g} sd {s d} buses {s d}
+} -returnCodes error -match glob -result "*sd needs 3 nets, has 2*"
+test mosrow-nobus {every source/drain net needs a bus} -body {
+    nutcap::mosrow type n w 1 l 0.5 gates {g} sd {s d} buses {s}
+} -returnCodes error -match glob -result "*net 'd' has no bus*"
+test mosrow-fingers {one gate per finger, shared diffusion, one column per gap} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::mosrow type n w 1 l 0.5 gates {g g g g} sd {s d s d s} buses {s d}]
+    list [llength [magic::of mvndiff]] [llength [magic::of mvndc]] [llength [dict get $r devices]] \
+        [lsort -unique [lmap d [dict get $r devices] {lindex $d 2}]]
+} -result {1 5 4 g}
+test mosrow-dummies {end dummies: gate and outer diffusion on the tie net} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::mosrow type n w 1 l 0.5 gates {g g} sd {s d s} buses {s d} dummies 1 tie vss]
+    set devs [dict get $r devices]
+    list [llength $devs] [lindex $devs 0] [lindex $devs end] [dict exists $r buses vss]
+} -result {4 {n s vss vss 1 0.5} {n vss vss s 1 0.5} 1}
+test mosrow-dummy-tie {dummies with no tie net fail} -body {
+    nutcap::mosrow type n w 1 l 0.5 gates {g} sd {s d} buses {s d} dummies 1
+} -returnCodes error -match glob -result "*dummies need a tie net*"
+test mosrow-mirror {gside down puts the gate bars below the diffusion} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::mosrow type p w 1 l 0.5 gates {g} sd {s d} buses {s d} gside down y 5]
+    set bar [lindex [dict get $r gate_bars g] 0]
+    set bus [dict get $r buses s]
+    list [expr {[lindex $bar 4] < 5}] [expr {[lindex $bus 2] > 6}]
+} -result {1 1}
+
+# ---- tgate ----
+test tgate-narrow {a tgate under the minimum width fails with the rule} -body {
+    nutcap::tgate wn 0.3 wp 1 nf 2
+} -returnCodes error -match glob -result "*under the minimum 0.42 um (difftap.2)*"
+test tgate-odd {an odd finger count fails} -body {
+    nutcap::tgate wn 1 wp 1 nf 3
+} -returnCodes error -match glob -result "*nf must be an even count*"
+test tgate-ab {dummies on both sides are refused as not built} -body {
+    nutcap::tgate wn 1 wp 1 nf 2 sides ab
+} -returnCodes error -match glob -result "*not built yet*"
+test tgate-dummies {half-size dummies on b, on the opposite phase} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::tgate wn 1 wp 2 nf 4]
+    set sw {}; set dum {}
+    foreach d [dict get $r devices] {
+        lassign $d type dr g s w
+        if {$dr eq "b" && $s eq "b"} { lappend dum "$type $g $w" } else { lappend sw "$type $g $w" }
+    }
+    list [lsort $sw] [lsort $dum]
+} -result {{{n phi 1} {n phi 1} {n phi 1} {n phi 1} {p phib 2} {p phib 2} {p phib 2} {p phib 2}} {{n phib 1} {n phib 1} {p phi 2} {p phi 2}}}
+test tgate-pins {the tgate labels every port} -setup {
+    magic::reset
+} -body {
+    nutcap::tgate wn 1 wp 2 nf 2
+    lsort [lmap l $magic::labels {lindex $l 0}]
+} -result {a b phi phib vdd vss}
+
+# ---- mimcap ----
+test mimcap-small {a MIM under 2 um fails} -body {
+    nutcap::mimcap w 1.5 l 4
+} -returnCodes error -match glob -result "*under the minimum 2.0 um*"
+test mimcap-garbled {a garbled MIM size fails} -body {
+    nutcap::mimcap w 4 l four
+} -returnCodes error -match glob -result "*l 'four' is not a length*"
+test mimcap-plates {the top plate is on met4 over the cap, the bottom on met3 around it} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::mimcap w 4 l 5]
+    lassign [lindex [magic::of mimcap] 0] l cx1 cy1 cx2 cy2
+    lassign [lindex [magic::of metal3] 0] l mx1 my1 mx2 my2
+    list [format %.2f [expr {$cx2 - $cx1}]] [format %.2f [expr {$cy2 - $cy1}]] \
+        [format %.2f [expr {$mx2 - $cx2}]] [lindex [dict get $r pins top] 0 0] [lindex [dict get $r pins bot] 0 0]
+} -result {4.00 5.00 0.14 metal4 metal3}
+
+# ---- in Magic: a mosrow with end dummies is clean in Magic's full DRC ----
+test mosrow-magic {a mosrow with end dummies in a guard ring: Magic DRC clean, 4 devices extracted} -body {
+    set dir [file join [pwd] build/tests]
+    file mkdir $dir
+    set script [file join $dir mosrow_dummies.tcl]
+    set f [open $script w]
+    puts $f [string map [list @ROOT@ [pwd] @DIR@ $dir] {
+        source @ROOT@/lib/nutcap/nutcap.tcl
+        nutcap::begin mosrow_dummies
+        set r [nutcap::mosrow type n w 1 l 0.5 gates {g g} sd {s d s} buses {s d} dummies 1 tie vss]
+        nutcap::guardring type p box [dict get $r bbox] net vss
+        cd @DIR@
+        magic::select top cell
+        magic::extract all
+        magic::ext2spice lvs
+        magic::ext2spice -o mosrow_dummies.spice
+        set f [open mosrow_dummies.spice]; set sp [read $f]; close $f
+        magic::drc style drc(full)
+        magic::drc check
+        magic::drc catchup
+        set n 0
+        foreach {why boxes} [magic::drc listall why] { incr n [llength $boxes] }
+        # A dummy is tied off when its gate is on its own source or drain net.
+        set tied 0
+        foreach line [split $sp \n] {
+            if {[regexp {^X\S+ (\S+) (\S+) (\S+) } $line -> d g s] && ($g eq $d || $g eq $s)} { incr tied }
+        }
+        puts "RESULT drc=$n devices=[regexp -all -line {^X} $sp] tied=$tied"
+    }]
+    close $f
+    set rc [catch {exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc << "source $script\nexit 0\n" 2>@1} out]
+    if {![regexp {RESULT (drc=\d+ devices=\d+ tied=\d+)} $out -> res]} { error "magic gave no result: [string range $out end-600 end]" }
+    set res
+} -result {drc=0 devices=4 tied=2}
+
