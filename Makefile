@@ -12,7 +12,7 @@ CELLS   = tgate_min tgate_s2 mimcap_100f mimcap_400f
 # Benches written from xschem/bench/BENCH.sch.
 BENCHES = tgate
 
-.PHONY: all netlist layout test tests signoff clean
+.PHONY: all views netlist layout test tests signoff clean
 
 all: netlist layout
 
@@ -36,16 +36,23 @@ define xschem_netlist
 	  if grep -q 'IS MISSING' $(2)/$(3).spice; then echo "$(2)/$(3).spice: a symbol is missing"; exit 1; fi
 endef
 
-netlist:
-	mkdir -p $$HOME/.xschem netlist benches build/netlist
+# xschem writes into build/ (`make views`, which `make test` runs);
+# `make netlist` then copies into netlist/ and benches/, the committed views.
+# signoff's rebuilt check holds the committed ones equal to the fresh ones.
+views:
+	mkdir -p $$HOME/.xschem build/netlist build/benches
 	set -e; for c in $(CELLS); do \
-	$(call xschem_netlist,xschem/$$c.sch,netlist,$$c,; set top_is_subckt 1); \
-	  grep -q "^\.subckt $$c " netlist/$$c.spice; \
+	$(call xschem_netlist,xschem/$$c.sch,build/netlist,$$c,; set top_is_subckt 1); \
+	  grep -q "^\.subckt $$c " build/netlist/$$c.spice; \
 	done
 	set -e; for b in $(BENCHES); do \
-	  if [ ! -f xschem/bench/$$b.sch ]; then echo "xschem/bench/$$b.sch: absent, not netlisted"; continue; fi; \
-	$(call xschem_netlist,xschem/bench/$$b.sch,benches,$$b); \
+	$(call xschem_netlist,xschem/bench/$$b.sch,build/benches,$$b); \
 	done
+
+netlist: views
+	mkdir -p netlist benches
+	cp $(CELLS:%=build/netlist/%.spice) netlist/
+	cp $(BENCHES:%=build/benches/%.spice) benches/
 
 # ---- layout: layout/CELL.tcl (Magic, the Nutcap library) writes build/layout/CELL.mag and .gds ----
 # Magic exits 0 whatever a sourced script did, so the script runs inside a
@@ -69,7 +76,7 @@ CONFIGS = primitives sha
 tests:
 	tclsh tests/all.tcl
 
-signoff: layout
+signoff: views layout
 	mkdir -p build
 	set -e; for c in $(CONFIGS); do \
 	  signoff run signoff/$$c.toml | tee build/signoff-$$c.txt; \
@@ -77,7 +84,7 @@ signoff: layout
 	    { echo "signoff/$$c.toml: not signed off and not all open under signoff/pending"; exit 1; }; \
 	done
 
-test: layout
+test: views layout
 	status=0; \
 	$(MAKE) --no-print-directory tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \

@@ -1,5 +1,6 @@
-# mimcap_100f: one cap_mim_m3_1 of 6.9 x 6.9 um, about 0.1 pF
-# (2 fF/um2 x 47.6 um2 + 0.19 fF/um x 27.6 um = 100.5 fF).
+# mimcap_100f: one cap_mim_m3_1 of 6.9 x 6.9 um, about 0.1 pF (2 fF/um2 x
+# 47.6 um2 = 95 fF of area term; the kit's model gave 99.4 fF in an AC run at
+# tt 27 C on the schematic netlist).
 source lib/nutcap/nutcap.tcl
 nutcap::begin mimcap_100f
 nutcap::mimcap w 6.9 l 6.9

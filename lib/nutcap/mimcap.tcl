@@ -3,9 +3,9 @@
 # Bottom plate on met3 (capm.3 beyond the cap on every side, and a tab on the
 # left for the bot pin); the cap layer (capm) is the top plate, reached through
 # the MIM contact over its inside (capm.4 from its edge) and strapped on met4.
-# C = Ca w l + Cp 2 (w + l), about 2 fF/um2 and 0.19 fF/um (the kit's
-# cap_mim_m3_1 defaults); the sign-off figures take the simulated value from
-# the extracted netlist, never this one.
+# C is about 2 fF/um2 x w l (the area density in the kit's device generator
+# defaults); every figure takes the simulated value from the extracted netlist
+# at its corner, never this one.
 #
 # Arguments (a dict, lengths in um): w l (the capm box), x y (lower-left of the
 # met3 bottom plate).  Returns a dict: pins (top on met4, bot on met3), bbox.

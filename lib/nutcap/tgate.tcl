@@ -12,7 +12,8 @@
 #   pfet row: [switch: nf fingers on phib][dummy: nf/2 fingers on phi, all on b]
 # so that phib's gate bars of both rows sit on the left and phi's on the right,
 # joined by met2 straps across the rings; a and b leave each row on a met2 bus
-# and are joined between the rows by met3 straps at the left (a) and right (b).
+# and are joined between the rows by met3 straps over the rings' left (a) and
+# right (b) sides.
 #
 # Arguments (a dict, lengths in um):
 #   wn wp   finger widths of the n and p rows;  l gate length;  nf switch fingers
@@ -93,24 +94,30 @@ proc nutcap::tgate {args} {
         dict lappend pins $net $s
     }
 
-    # a and b: met3 straps from the nfet row's bus to the pfet row's, on via2.
+    # a and b: met3 straps from the nfet row's bus to the pfet row's, on via2,
+    # laid over the left (a) and right (b) sides of the rings, where they cross
+    # only supply metal: over the rows they would lie on the phi and phib gate
+    # bars and straps and couple the clock into the held node.  Each met2 bus
+    # runs out over the ring to its strap.
     set v2 [drawn via2]
     set mw [gridup [expr {$v2 + 2 * [rule m3.4]}]]
-    set len [dict get $nr width]
-    foreach net {a b} x1 [list $nx [expr {$nx + $len - $mw}]] {
-        set bn [dict get $nr buses $net]
-        set bp [dict get $pr buses $net]
+    lassign [dict get $pring_n ring] rx1 ry1 rx2 ry2
+    set tw_ring [expr {[rule licon.1] + 2 * [rule licon.7]}]
+    set mw [expr {max($mw, $tw_ring)}]
+    foreach net {a b} x1 [list $rx1 [expr {$rx2 - $mw}]] {
         set xm [expr {$x1 + $mw / 2.0}]
-        foreach bb [list $bn $bp] {
-            set ym [expr {([lindex $bb 2] + [lindex $bb 4]) / 2.0}]
+        set ys {}
+        foreach bb [list [dict get $nr buses $net] [dict get $pr buses $net]] {
+            lassign $bb lay bx1 by1 bx2 by2
+            paint metal2 [expr {min($bx1, $x1)}] $by1 [expr {max($bx2, $x1 + $mw)}] $by2
+            set ym [expr {($by1 + $by2) / 2.0}]
+            lappend ys $ym
             paint via2 [expr {$xm - $v2 / 2.0}] [expr {$ym - $v2 / 2.0}] \
                 [expr {$xm + $v2 / 2.0}] [expr {$ym + $v2 / 2.0}]
         }
         # met3 runs m3.4 past the outer edge of each via2.
-        set yn [expr {([lindex $bn 2] + [lindex $bn 4]) / 2.0}]
-        set yp [expr {([lindex $bp 2] + [lindex $bp 4]) / 2.0}]
-        set y1 [expr {min($yn, $yp) - $v2 / 2.0 - [rule m3.4]}]
-        set y2 [expr {max($yn, $yp) + $v2 / 2.0 + [rule m3.4]}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $v2 / 2.0 - [rule m3.4]}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $v2 / 2.0 + [rule m3.4]}]
         set s [paint metal3 $x1 $y1 [expr {$x1 + $mw}] $y2]
         label $net metal3 {*}[lrange $s 1 end]
         dict lappend pins $net $s

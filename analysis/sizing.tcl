@@ -1,0 +1,366 @@
+#!/usr/bin/env tclsh
+# sizing.tcl: hand analysis of the Nutcap SHA, step 1 of the plan (Nutcap
+# architecture, section 7).  This first part covers the switches: kT/C, the
+# on-resistance of tgate_min and tgate_s2 over the input range, f3dB on the
+# held capacitor, channel charge and clock feedthrough without dummies, and
+# tracking of a full-scale step; from these it derives the limits of the
+# tgate bench's rows.  The full sizing (Cin, Cfb, op-amp, power) adds procs
+# here later.
+#
+# Run: tclsh analysis/sizing.tcl   (prints one table `name = value unit`)
+# Equations cite "Sample and Hold Amplifiers for Pipelined A/D Converters"
+# (the first reference) as Ref. 1 with its section and equation number.
+# It exits non-zero with a message on a missing or non-numeric input.
+
+# ---- inputs ---------------------------------------------------------------
+
+# Physical constants (SI).
+dict set in const {k 1.380649e-23 q 1.602176634e-19 eps0 8.8541878128e-12 eps_ox_r 3.9 ni 1.45e16}
+
+# Test conditions (Nutcap architecture, section 1) and timing (section 2).
+#   vin_lo..vin_hi: each output 0.65 V to 2.65 V, the widest a switch sees.
+#   t_gaps: phase gaps taken from T/2 at ss (t12, two non-overlap gaps,
+#   level-shifter skew), so that the track phase is about 8 ns at 50 MS/s.
+#   c_hold: the capacitor one sampling switch S2 drives (Cin or Cfb, 0.4 pF).
+#   c_min: the library's smallest capacitor, mimcap_100f (0.1 pF).
+#   pedestal: the pedestal row, within +-1 mV differential.
+#   track_res: tracking residual allowed at the end of the track phase,
+#   1e-4 of the step (0.01 %): a tenth of the 0.1 % settling row.  The
+#   settling row compares a held sample with itself, so it never sees a
+#   tracking error; this share keeps the sample an order below it.
+#   min_res: residual a refresh node through the smallest switch may keep
+#   after one period, 1 % (functional only, see ron_min_limit).
+dict set in cond {vdd 3.3 vin_lo 0.65 vin_hi 2.65 nlev 5 temp_c 27
+    fs 50e6 t_gaps 2e-9 c_hold 0.4e-12 c_min 0.1e-12 pedestal 1e-3
+    track_res 1e-4 min_res 1e-2}
+
+# Switch sizes (fixed cells, Nutcap architecture, section 2 and the cell
+# list): finger width in um, L in um, nf fingers (m = nf).
+dict set in size tgate_min {wn 0.42 wp 0.42 l 0.5 nf 2}
+dict set in size tgate_s2  {wn 2.5  wp 5.0  l 0.5 nf 4}
+
+# Device data, tt, copied from the kit's models,
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice.
+# Per type, the values common to all its bins, from the .model cards:
+# toxe, lint, wint, lpe0, lpeb (m), k3, k3b, dvt0..dvt2w (dvt1w in 1/m),
+# ndep, nsd (m^-3; the cards give cm^-3), rdsw (ohm um), cgdo (F/m); and
+# rsh = rsh_a nf/w + rsh_b (ohm per square, w in um), swx_nrds of the
+# .subckt sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5.  At tt,
+# parameters_fet_tt.spice sets sw_polycd = sw_activecd = 0 and delvto = 0.
+dict set in dev nfet {toxe 1.16e-8 lint 7.6507e-8 wint 2.1346e-8 lpe0 2.5e-8
+    lpeb -2.182e-7 k3 -0.884 k3b 0.43 ndep 1.7e23 nsd 1e26
+    dvt0 0 dvt1 0.53 dvt2 -0.19251 dvt0w 0.16 dvt1w 6.9091e6 dvt2w -0.036016
+    rdsw 724.62 rsh_a 89.1 rsh_b 443.5 cgdo 2.754679e-10}
+dict set in dev pfet {toxe 1.175e-8 lint 4.5375e-8 wint 1.2277e-8 lpe0 0
+    lpeb 0 k3 -2.2405 k3b -0.172 ndep 1.7e23 nsd 1e26
+    dvt0 4.657 dvt1 0.34864 dvt2 -0.030206 dvt0w -2.2 dvt1w 1.0163e6 dvt2w 0
+    rdsw 788.47 rsh_a 361 rsh_b 1489 cgdo 1.94171e-10}
+# Per bin (the .model the kit picks for L = 0.5 um and that finger width;
+# lmin lmax wmin wmax in m), each binned parameter as {P lP wP pP}:
+# P_eff = P + lP/Leff + wP/Weff + pP/(Leff Weff), binunit = 2 (BSIM4 4.5).
+dict set in bin tgate_s2,n {model nhv_model.42 lmin 5e-7 lmax 6e-7 wmin 1e-6 wmax 3e-6
+    vth0 {0.860205 -1.803681e-8 2.002159e-8 -4.351388e-15}
+    k1   {0.88325 0 0 0}
+    k2   {-3.924707e-3 -1.031011e-8 -3.334677e-9 4.549044e-15}
+    u0   {3.85898e-2 3.193019e-9 1.036014e-9 -1.118298e-15}
+    ua   {-1.397703e-10 -3.656497e-18 -1.950915e-17 1.035793e-23}
+    ub   {7.140387e-19 7.904025e-25 4.739938e-25 -3.450374e-31}
+    uc   {4.794818e-11 9.633152e-18 5.398807e-17 -2.84882e-23}}
+dict set in bin tgate_s2,p {model phv_model.28 lmin 5e-7 lmax 6e-7 wmin 3e-6 wmax 7e-6
+    vth0 {-0.924231 -3.462519e-8 5.237022e-7 -1.985114e-13}
+    k1   {0.398285 9.066931e-8 6.221862e-7 -3.168483e-13}
+    k2   {2.40833e-2 4.769858e-9 1.33396e-8 3.40639e-15}
+    u0   {2.48403e-2 -2.271509e-9 -5.082386e-8 2.159294e-14}
+    ua   {4.479128e-9 -1.084156e-15 -9.511943e-15 4.835371e-21}
+    ub   {-2.451637e-18 1.226573e-24 -8.916258e-25 3.244181e-33}
+    uc   {-8.445744e-11 4.175424e-17 6.523081e-16 -3.321879e-22}}
+dict set in bin tgate_min,n {model nhv_model.56 lmin 5e-7 lmax 6e-7 wmin 4.2e-7 wmax 7.5e-7
+    vth0 {0.790408 1.726149e-8 2.186923e-8 -1.465884e-14}
+    k1   {0.88325 0 0 0}
+    k2   {-1.45094e-2 -4.939263e-9 1.748426e-10 1.902463e-15}
+    u0   {1.57162e-2 9.315056e-9 1.131059e-8 -3.275241e-15}
+    ua   {-4.550441e-10 1.140487e-16 2.051982e-16 -7.395696e-23}
+    ub   {-2.139209e-18 1.699652e-24 1.175569e-24 -4.636969e-31}
+    uc   {1.761389e-10 -4.793193e-17 -2.802195e-17 9.723224e-24}}
+dict set in bin tgate_min,p {model phv_model.49 lmin 5e-7 lmax 6e-7 wmin 4.2e-7 wmax 7.5e-7
+    vth0 {-0.730006 -9.080196e-8 -1.438204e-7 6.587192e-14}
+    k1   {0.382063 7.511312e-8 1.089455e-7 -5.449051e-14}
+    k2   {0.155805 -4.129736e-8 -7.125391e-8 2.995901e-14}
+    u0   {1.49277e-2 1.514166e-10 8.564977e-10 -1.098445e-16}
+    ua   {9.303429e-9 -3.356077e-15 -5.390861e-15 2.434653e-21}
+    ub   {-1.414494e-17 6.661967e-24 1.032616e-23 -4.832897e-30}
+    uc   {-1.730147e-11 5.958116e-18 8.859631e-18 -4.322291e-24}}
+
+# ---- reading the inputs -----------------------------------------------------
+
+# The number at a path in the input dict; stops on a missing or garbled one.
+proc num {args} {
+    global in
+    if {![dict exists $in {*}$args]} { error "input [join $args /] is missing" }
+    set v [dict get $in {*}$args]
+    if {![string is double -strict $v]} { error "input [join $args /] is not a number: '$v'" }
+    return $v
+}
+
+# A binned BSIM4 parameter at Leff, Weff (m): P + lP/L + wP/W + pP/(L W).
+proc binned {key par leff weff} {
+    global in
+    if {![dict exists $in bin $key $par]} { error "input bin/$key/$par is missing" }
+    set c [dict get $in bin $key $par]
+    if {[llength $c] != 4} { error "input bin/$key/$par needs 4 numbers {P lP wP pP}, has '$c'" }
+    foreach x $c { if {![string is double -strict $x]} { error "input bin/$key/$par is not a number: '$x'" } }
+    lassign $c p pl pw pp
+    return [expr {$p + $pl/$leff + $pw/$weff + $pp/($leff*$weff)}]
+}
+
+# ---- device model (hand form of the kit's BSIM4 cards) ------------------------
+
+# One device of a tgate: type n or p, its bin, W per finger and L (um), m.
+# Returns a dict of Leff, Weff (m), Cox (F/m2), phis (V), the bin's values.
+proc device {cell type} {
+    set t [expr {$type eq "n" ? "nfet" : "pfet"}]
+    set w [num size $cell w$type]
+    set l [num size $cell l]
+    set m [num size $cell nf]
+    set key $cell,$type
+    # The kit's bin must be the one ngspice picks for this W and L.
+    foreach b {lmin lmax wmin wmax} { set $b [num bin $key $b] }
+    set lm [expr {$l*1e-6*(1 + 1e-9)}]; set wm [expr {$w*1e-6*(1 + 1e-9)}]
+    if {!($lm >= $lmin && $lm < $lmax && $wm >= $wmin && $wm < $wmax)} {
+        error "bin [dict get $::in bin $key model] does not hold W = $w um, L = $l um"
+    }
+    set leff [expr {$l*1e-6 - 2*[num dev $t lint]}]
+    set weff [expr {$w*1e-6 - 2*[num dev $t wint]}]
+    set toxe [num dev $t toxe]
+    set cox  [expr {[num const eps_ox_r]*[num const eps0]/$toxe}]
+    # BSIM4: phis = 0.4 + (kT/q) ln(NDEP/ni) + PHIN, PHIN = 0 (kit cards).
+    # Vbi = (kT/q) ln(NDEP NSD/ni^2), for the short-channel terms of vt.
+    set vtm  [expr {[num const k]*([num cond temp_c] + 273.15)/[num const q]}]
+    set ndep [num dev $t ndep]; set ni [num const ni]
+    set phis [expr {0.4 + $vtm*log($ndep/$ni)}]
+    set vbi  [expr {$vtm*log($ndep*[num dev $t nsd]/($ni*$ni))}]
+    set d [dict create type $type t $t w $w l $l m $m leff $leff weff $weff \
+               toxe $toxe cox $cox phis $phis vbi $vbi ndep $ndep]
+    foreach p {vth0 k1 k2 u0 ua ub uc} { dict set d $p [binned $key $p $leff $weff] }
+    return $d
+}
+
+# Threshold magnitude (V) at source-body reverse bias vsb (V): the BSIM4
+# threshold equation with the card's terms: body effect (k1 with lpe0,
+# lpeb; k2), narrow width (k3, k3b), short channel (dvt0..2) and narrow-width
+# roll-off (dvt0w..2w).  DIBL is left out: a closed switch has Vds ~ 0.
+proc vt {d vsb} {
+    dict with d {}
+    foreach p {lpe0 lpeb k3 k3b dvt0 dvt1 dvt2 dvt0w dvt1w dvt2w} { set $p [num dev $t $p] }
+    set vbs  [expr {-$vsb}]
+    set esi  [expr {11.7*[num const eps0]}]
+    set xdep [expr {sqrt(2*$esi*($phis - $vbs)/([num const q]*$ndep))}]
+    set l0   [expr {sqrt($esi*$xdep/$cox)}]
+    set lt   [expr {$l0*(1 + $dvt2*$vbs)}]
+    set ltw  [expr {$l0*(1 + $dvt2w*$vbs)}]
+    set sce  [expr {0.5*$dvt0/(cosh($dvt1*$leff/$lt) - 1)*($vbi - $phis)}]
+    set nw   [expr {0.5*$dvt0w/(cosh($dvt1w*$leff*$weff/$ltw) - 1)*($vbi - $phis)}]
+    return [expr {abs($vth0)
+        + $k1*(sqrt($phis - $vbs) - sqrt($phis))*sqrt(1 + $lpeb/$leff)
+        - $k2*$vbs
+        + $k1*(sqrt(1 + $lpe0/$leff) - 1)*sqrt($phis)
+        + ($k3 + $k3b*$vbs)*$toxe*$phis/$weff
+        - $sce - $nw}]
+}
+
+# Triode conductance of one device, gate overdrive vov = Vgs - Vt (V):
+# k' = mu Cox, mu = u0/(1 + (ua + uc Vbs) E + ub E^2), E = (vov + 2 Vt)/toxe
+# (BSIM4 mobmod = 0), g = k' (m Weff/Leff) vov.  Zero below threshold.
+proc gch {d vov vtv vsb} {
+    dict with d {}
+    if {$vov <= 0} { return 0.0 }
+    set e  [expr {($vov + 2*$vtv)/$toxe}]
+    set mu [expr {$u0/(1 + ($ua - $uc*$vsb)*$e + $ub*$e*$e)}]
+    return [expr {$mu*$cox*$m*$weff/$leff*$vov}]
+}
+
+# Series resistance of one device (ohm): rdsw/Weff inside the card plus
+# rsh*nrd on each side, nrd = 0.29 um / W (the cell netlists), over m fingers.
+proc rsd {d} {
+    dict with d {}
+    set rsh [expr {[num dev $t rsh_a]*1.0/$w + [num dev $t rsh_b]}]
+    return [expr {([num dev $t rdsw]/($weff*1e6) + 2*$rsh*0.29/$w)/$m}]
+}
+
+# ---- the figures ---------------------------------------------------------------
+
+# kT/C noise, rms (V): Ref. 1, section 2.1 (64 uV on 1 pF, 200 uV on 0.1 pF).
+proc ktc {c {tk 300.0}} { return [expr {sqrt([num const k]*$tk/$c)}] }
+
+# The input levels, vin_lo to vin_hi in nlev equal steps (V).
+proc levels {} {
+    set lo [num cond vin_lo]; set hi [num cond vin_hi]; set n [num cond nlev]
+    for {set i 0} {$i < $n} {incr i} { lappend out [expr {$lo + ($hi - $lo)*$i/($n - 1)}] }
+    return $out
+}
+
+# Bias of each device of a tgate at input vin, gates fully on (n gate at
+# vdd, p gate at 0): returns {vov vt vsb} for type n or p.
+proc bias {d vin} {
+    set vdd [num cond vdd]
+    if {[dict get $d type] eq "n"} {
+        set vsb $vin;              set vgs [expr {$vdd - $vin}]
+    } else {
+        set vsb [expr {$vdd - $vin}]; set vgs $vin
+    }
+    set v [vt $d $vsb]
+    return [list [expr {$vgs - $v}] $v $vsb]
+}
+
+# On-resistance of a tgate (ohm) at vin: n and p in parallel, each its
+# channel plus series resistance (Ref. 1, section 2.2: the transmission gate).
+proc ron {cell vin} {
+    set g 0.0
+    foreach type {n p} {
+        set d [device $cell $type]
+        lassign [bias $d $vin] vov v vsb
+        set gc [gch $d $vov $v $vsb]
+        if {$gc > 0} { set g [expr {$g + 1.0/(1.0/$gc + [rsd $d])}] }
+    }
+    if {$g <= 0} { error "$cell conducts at no device at $vin V" }
+    return [expr {1.0/$g}]
+}
+
+# Channel charge of one device (C, magnitude), Ref. 1, Eq. 3, 4:
+# Q = Cox W L (Vgs - Vt), with the card's Weff, Leff and m fingers.
+proc qch {cell type vin} {
+    set d [device $cell $type]
+    lassign [bias $d $vin] vov
+    if {$vov <= 0} { return 0.0 }
+    dict with d {}
+    return [expr {$cox*$m*$weff*$leff*$vov}]
+}
+
+# Charge one switch device leaves on the held side when it opens fast, no
+# dummy (C, signed): half its channel charge, Ref. 1, Eq. 5; electrons for
+# the n switch (negative), holes for the p switch (positive).
+proc qhalf {cell type vin} {
+    set q [qch $cell $type $vin]
+    if {$q == 0} { return 0.0 }
+    return [expr {($type eq "n" ? -0.5 : 0.5)*$q}]
+}
+
+# Clock feedthrough of one switch device onto a large held capacitor (C,
+# signed), Ref. 1, Eq. 6, 7: q = Cgd (VDD - VSS) with Cgd = cgdo W m (the
+# card's overlap per width); the n gate falls (negative), the p gate rises.
+proc qft {cell type} {
+    set d [device $cell $type]
+    dict with d {}
+    set s [expr {$type eq "n" ? -1.0 : 1.0}]
+    return [expr {$s*[num dev $t cgdo]*$m*$weff*[num cond vdd]}]
+}
+
+# Track time (s): T/2 less the phase gaps (Nutcap architecture, section 2).
+proc t_track {} { return [expr {0.5/[num cond fs] - [num cond t_gaps]}] }
+
+# ---- the limits of the tgate bench (each printed with its reason) --------------
+
+# (a) tgate_s2 Ron max (ohm).  A full-scale step must track to track_res in
+# t_track (Ref. 1, Eq. 1: a single pole, residual exp(-t/(Ron C))), so the
+# sampling network's time constant is at most t_track / ln(1/track_res).
+# In the SHA that time constant is shared by S2 and the path through S1 to
+# the op-amp in unity gain, which carries the current of Cin and Cfb at once;
+# S2 takes half of it, on its own capacitor c_hold (margin 2):
+#   Ron_max = t_track / (2 c_hold ln(1/track_res)).
+# It holds at every corner-temperature, ss 125 C included.
+proc ron_s2_limit {} {
+    return [expr {[t_track]/(2*[num cond c_hold]*log(1.0/[num cond track_res]))}]
+}
+
+# (b) tgate_s2 injection residual bound (C, absolute, either sign), with its
+# half-size dummies.  With bottom-plate sampling (Ref. 1, sections 1.3, 3)
+# S1 opens first and the top plates float, so none of S2's charge reaches
+# the output; if S2 opens while S1 still holds the top plate (edges too
+# close at a slow corner, or swapped), all of it does: each S2 moves the
+# top-plate charge by its residual q (by q Cs/(Cs + Cbottom), at most q;
+# 0.89 to 0.94 q in "Design review of the Nutcap plan", R2), the two S2 of
+# a side (Cin's and Cfb's, each on c_hold) by 2q on Cs = 2 c_hold, so the
+# pedestal moves by q/c_hold per side.  The two sides subtract, at worst with opposite signs, so the
+# 1 mV pedestal row holds in that case too when |q| <= pedestal/2 * c_hold.
+proc q_s2_limit {} { return [expr {0.5*[num cond pedestal]*[num cond c_hold]}] }
+
+# (c) tgate_min Ron max (ohm), a loose functional bound only.  tgate_min is
+# the smallest switch the library draws (both devices at the minimum 5 V
+# width, 0.42 um); no SHA path takes its size from a speed need yet, and
+# the full sizing sets each path's own switch.  Its row shows only that the
+# switch conducts over the whole range: it must refresh the library's
+# smallest capacitor (mimcap_100f) to min_res within one clock period T.
+# A gate with either device missing or miswired is off at one end of the
+# range (the n device alone at 2.65 V, the p device alone at 0.65 V: an
+# .op of tgate_min at tt 27 C gives each above 1 Gohm there) and fails it
+# by decades.
+proc ron_min_limit {} {
+    return [expr {1.0/[num cond fs]/([num cond c_min]*log(1.0/[num cond min_res]))}]
+}
+
+# ---- the table -------------------------------------------------------------------
+
+# Rows are kept and printed only once every figure is made, so that a bad
+# input prints its message and no part of a table.
+proc row {name value unit} { lappend ::table [format "%-22s = %s %s" $name $value $unit] }
+proc fmt {list f} { return [join [lmap x $list {format $f $x}] " "] }
+
+proc main {} {
+    set lev [levels]
+    set c [num cond c_hold]
+    set ::table [list "# sizing.tcl: tt, [num cond temp_c] C, vdd = [num cond vdd] V; per-level values at vin = [fmt $lev %.2f] V"]
+    row ktc_1p_uv      [format %.1f [expr {[ktc 1e-12]*1e6}]] "uV rms (Ref. 1, 2.1: kT/C at 300 K, 1 pF)"
+    row ktc_100f_uv    [format %.1f [expr {[ktc 0.1e-12]*1e6}]] "uV rms (Ref. 1, 2.1: 0.1 pF)"
+    foreach cell {tgate_s2 tgate_min} {
+        set n [device $cell n]; set p [device $cell p]
+        set tag [string map {tgate_ ""} $cell]
+        row kp_n_${tag}_ua [format %.1f [expr {[dict get $n u0]*[dict get $n cox]*1e6}]] "uA/V2 (k' = u0 Cox, [dict get $::in bin $cell,n model])"
+        row kp_p_${tag}_ua [format %.1f [expr {[dict get $p u0]*[dict get $p cox]*1e6}]] "uA/V2 (k' = u0 Cox, [dict get $::in bin $cell,p model])"
+        row vt_n_${tag}_v  [fmt [lmap v $lev {lindex [bias $n $v] 1}] %.3f] "V (Vsb = vin)"
+        row vt_p_${tag}_v  [fmt [lmap v $lev {lindex [bias $p $v] 1}] %.3f] "V (Vsb = vdd - vin)"
+        set r [lmap v $lev {ron $cell $v}]
+        set rmax [tcl::mathfunc::max {*}$r]
+        row ron_${tag}_ohm [fmt $r %.0f] ohm
+        row f3db_${tag}_mhz [format %.0f [expr {1e-6/(2*acos(-1)*$rmax*$c)}]] "MHz (Ref. 1, Eq. 1, worst level, [expr {$c*1e12}] pF)"
+        set ron_max($cell) $rmax
+    }
+    # Eq. 3 to 5 on tgate_s2, each device alone, no dummies; and the tgate
+    # with no dummies (both halves plus the feedthrough of Eq. 6, 7).
+    set qn [lmap v $lev {expr {[qhalf tgate_s2 n $v]*1e15}}]
+    set qp [lmap v $lev {expr {[qhalf tgate_s2 p $v]*1e15}}]
+    set ft [expr {([qft tgate_s2 n] + [qft tgate_s2 p])*1e15}]
+    row qhalf_n_s2_fc  [fmt $qn %.2f] "fC (Ref. 1, Eq. 5, n switch alone)"
+    row qhalf_p_s2_fc  [fmt $qp %.2f] "fC (Ref. 1, Eq. 5, p switch alone)"
+    row qft_s2_fc      [format %.2f $ft] "fC (Ref. 1, Eq. 6, 7: n and p overlaps)"
+    set qnd [lmap a $qn b $qp {expr {$a + $b + $ft}}]
+    row qnodummy_s2_fc [fmt $qnd %.2f] "fC (tgate_s2 with no dummies)"
+    # Tracking: a full-scale step through tgate_s2 at its worst level.
+    set tt [t_track]
+    set tau [expr {$ron_max(tgate_s2)*$c}]
+    row t_track_ns     [format %.2f [expr {$tt*1e9}]] "ns (T/2 - gaps at [expr {[num cond fs]/1e6}] MS/s)"
+    row track_s2_pct   [format %.3g [expr {100*exp(-$tt/$tau)}]] "% (exp(-t/(Ron C)), hand Ron at worst level)"
+    # The limits.
+    set lim_r [ron_s2_limit]
+    set lim_q [q_s2_limit]
+    set lim_m [ron_min_limit]
+    row limit_ron_s2_max  [format %.0f [expr {floor($lim_r)}]] "ohm (t_track/(2 c_hold ln(1/[num cond track_res]))), hand worst [format %.0f $ron_max(tgate_s2)] ohm"
+    row limit_qinj_s2_abs [format %.2f [expr {$lim_q*1e15}]] "fC (pedestal/2 x c_hold, with dummies, either sign)"
+    row limit_ron_min_max [format %.0f [expr {floor($lim_m)}]] "ohm (T/(c_min ln(1/[num cond min_res]))), hand worst [format %.0f $ron_max(tgate_min)] ohm"
+    row limit_track_s2    [format %.2f [expr {100*[num cond track_res]}]] "% (+-, residual of the step at t_track)"
+    # The bound must separate a tgate with dummies from one without: a case
+    # with the dummies removed must fail it clearly (design review R12).
+    set strongest [tcl::mathfunc::min [tcl::mathfunc::max {*}[lmap x $qn {expr {abs($x)}}]] \
+                       [tcl::mathfunc::max {*}[lmap x $qp {expr {abs($x)}}]]]
+    set nodummy [tcl::mathfunc::max {*}[lmap x $qnd {expr {abs($x)}}]]
+    row sep_eq5_over_bound [format %.0f [expr {$strongest/($lim_q*1e15)}]] "(Eq. 5 single device at its strongest level / bound, >= 10)"
+    row sep_nodummy_over_bound [format %.0f [expr {$nodummy/($lim_q*1e15)}]] "(worst no-dummy tgate_s2 / bound, >= 10)"
+    if {$strongest < 10*$lim_q*1e15 || $nodummy < 10*$lim_q*1e15} {
+        error "the injection bound [expr {$lim_q*1e15}] fC does not separate the tgate without dummies (Eq. 5) by 10 x"
+    }
+    puts [join $::table \n]
+}
+
+if {[catch {main} msg]} {
+    puts stderr "sizing.tcl: $msg"
+    exit 1
+}

@@ -1,0 +1,63 @@
+# Nutcap
+
+Nutcap is a Magic Tcl library of compact layout primitives for SKY130 3.3 V
+analog design (sky130_fd_pr__nfet_g5v0d10v5 and pfet_g5v0d10v5 at a 3.3 V
+supply, sky130_fd_pr__cap_mim_m3_1). Magic's device generators draw one device
+at a time; Nutcap draws multi-device primitives with shared diffusion, dummies
+and one guard ring around a whole group. The library is to be proved by the
+smallest clean fully differential gain-of-two sample-and-hold amplifier (SHA)
+for the front stage of a pipelined ADC, signed off over tt, ss and ff at -40,
+27 and 125 C and 40 mismatch samples, after extraction. The specification is
+`signoff/sha.limits.toml`, a locked copy that is never edited.
+
+## Two commands, on a fresh machine
+
+    make          # builds every view: netlists from xschem, layouts from Magic
+    make test     # runs tests/all.tcl and every sign-off configuration, then prints signoff/pending
+
+`.ci/run` installs what these use and runs `make test`.
+
+## What the project needs
+
+- The SKY130 kit at `$PDK_ROOT/sky130A` (default `/opt/pdk`).
+- Magic, Netgen, KLayout, ngspice, xschem, Tcl 8.6 with tcltest, GNU make
+  (`.ci/run` installs the Debian packages that are missing).
+- `signoff`, the sign-off command. It is the project's sign-off: it runs DRC
+  (the kit's KLayout deck and Magic's full rules), LVS, extraction and every
+  specification row over corners and mismatch. The project writes no check of
+  its own for what signoff checks. Only a last line `SIGNOFF PASS` is signed
+  off; `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`
+  with its reason.
+
+## Layout of the project
+
+| folder | what |
+|---|---|
+| `lib/nutcap/` | the primitives, one proc a file in namespace `nutcap`; every rule value in `rules.tcl` |
+| `layout/` | one Magic build script a cell, writing `build/layout/CELL.mag` and `.gds` |
+| `xschem/`, `xschem/bench/` | schematics and symbols; testbenches |
+| `netlist/`, `benches/` | netlists and decks written by `make netlist` (generated, committed) |
+| `analysis/` | hand analysis (`tclsh analysis/sizing.tcl`) |
+| `signoff/` | sign-off configurations, the locked table, `pending` |
+| `tests/` | tcltest suite, `tclsh tests/all.tcl` |
+| `docs/`, `doc/` | cost budget, review table, design-review cases |
+
+## Library
+
+| primitive | arguments | draws |
+|---|---|---|
+| `nutcap::mosrow` | type, w, l, gates, sd, buses, gside, dummies, tie | one shared-diffusion finger row, contact columns, gate bars, met2 buses, tied-off end dummies |
+| `nutcap::guardring` | type (p/n), box, net | closed tap ring on diffusion, li1 and met1 (n ring in nwell) |
+| `nutcap::tgate` | wn, wp, l, nf, sides | n and p switch, each with a half-size dummy on the held side, each row in its own ring |
+| `nutcap::mimcap` | w, l | one cap_mim_m3_1, bottom on met3, top on met4 |
+
+Each proc paints into Magic's edit cell and returns a dict of its pins
+(net -> layer and box, in um) and its bounding box.
+
+## Cells signed off now
+
+`signoff/primitives.toml`: `tgate_min` (0.42/0.42 um, 2 fingers),
+`tgate_s2` (2.5/5 um, 4 fingers), `mimcap_100f` (6.9 x 6.9 um) and
+`mimcap_400f` (14 x 14 um), with the tgate bench. `signoff/sha.toml` prints
+every row of the table; nothing of the SHA is built yet, and each row is open
+in `signoff/pending`.
