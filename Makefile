@@ -10,7 +10,7 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 # Cells signed off in signoff/primitives.toml.
 CELLS   = tgate_min tgate_s2 mimcap_100f mimcap_400f
 # Benches written from xschem/bench/BENCH.sch.
-BENCHES = tgate
+BENCHES = tgate mimcap
 
 .PHONY: all views netlist layout test tests signoff clean
 
@@ -41,11 +41,11 @@ endef
 # signoff's rebuilt check holds the committed ones equal to the fresh ones.
 views:
 	mkdir -p $$HOME/.xschem build/netlist build/benches
-	set -e; for c in $(CELLS); do \
+	@set -e; for c in $(CELLS); do \
 	$(call xschem_netlist,xschem/$$c.sch,build/netlist,$$c,; set top_is_subckt 1); \
 	  grep -q "^\.subckt $$c " build/netlist/$$c.spice; \
 	done
-	set -e; for b in $(BENCHES); do \
+	@set -e; for b in $(BENCHES); do \
 	$(call xschem_netlist,xschem/bench/$$b.sch,build/benches,$$b); \
 	done
 
@@ -63,7 +63,7 @@ layout: $(CELLS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl $(LIB)
 	mkdir -p build/layout
-	echo 'if {[catch {source layout/$*.tcl} e]} {puts stderr "layout $*: $$e"; exit 1}; exit 0' | \
+	@echo 'if {[catch {source layout/$*.tcl} e]} {puts stderr "layout $*: $$e"; exit 1}; exit 0' | \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/$*.log 2>&1 || \
 	  { tail -n 5 build/layout/$*.log; exit 1; }
 	test -s $@
@@ -78,14 +78,14 @@ tests:
 
 signoff: views layout
 	mkdir -p build
-	set -e; for c in $(CONFIGS); do \
+	@set -e; for c in $(CONFIGS); do \
 	  signoff run signoff/$$c.toml | tee build/signoff-$$c.txt; \
 	  tail -n 1 build/signoff-$$c.txt | grep -Eq '^SIGNOFF (PASS|OPEN)' || \
 	    { echo "signoff/$$c.toml: not signed off and not all open under signoff/pending"; exit 1; }; \
 	done
 
 test: views layout
-	status=0; \
+	@status=0; \
 	$(MAKE) --no-print-directory tests || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "---- signoff/pending (open items) ----"; \

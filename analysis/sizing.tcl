@@ -4,8 +4,11 @@
 # on-resistance of tgate_min and tgate_s2 over the input range, f3dB on the
 # held capacitor, channel charge and clock feedthrough without dummies, and
 # tracking of a full-scale step; from these it derives the limits of the
-# tgate bench's rows.  The full sizing (Cin, Cfb, op-amp, power) adds procs
-# here later.
+# tgate bench's rows.  A second part sets the limits of the mimcap bench's
+# rows: the capacitance of mimcap_100f and mimcap_400f from the kit's MIM
+# model at cap low, nominal and high, and bounds on each plate's parasitic to
+# the substrate from the drawn met3 and met4 (proc mimcap_limits).  The full
+# sizing (Cin, Cfb, op-amp, power) adds procs here later.
 #
 # Run: tclsh analysis/sizing.tcl   (prints one table `name = value unit`)
 # Equations cite "Sample and Hold Amplifiers for Pipelined A/D Converters"
@@ -38,6 +41,50 @@ dict set in cond {vdd 3.3 vin_lo 0.65 vin_hi 2.65 nlev 5 temp_c 27
 # list): finger width in um, L in um, nf fingers (m = nf).
 dict set in size tgate_min {wn 0.42 wp 0.42 l 0.5 nf 2}
 dict set in size tgate_s2  {wn 2.5  wp 5.0  l 0.5 nf 4}
+
+# MIM capacitors (fixed cells): the cap box w x l in um, one unit each.
+dict set in size mimcap_100f {w 6.9 l 6.9}
+dict set in size mimcap_400f {w 14  l 14}
+
+# The kit's MIM model, the .subckt sky130_fd_pr__cap_mim_m3_1 of
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice:
+# one capacitor c = sw_cap_mim_ca (w + dw)(l + dw), dw = sw_cap_mim_dw x 1e6,
+# lengths in um.  It has no perimeter term of its own: the widening dw acts
+# as one, ca dw / 2 per um of perimeter (0.15 fF/um at nominal).  The
+# camimc (2.00 fF/um2) and cpmimc (0.19 fF/um) of rescap/*__lin.spice are
+# defined there and used by no model.  Per cap corner, from
+# continuous/parameters_cap_nom.spice, _high.spice, _low.spice with
+# corner_factor = 1 (what signoff loads for cap = "high" and "low"):
+#   sw_cap_mim_ca = 2e-15 F/um2 (+2.3e-16 high, -2.2e-16 low),
+#   sw_cap_mim_dw = 1.5e-7 m (+9.5e-8 high, -9.5e-8 low).
+# ca in F/um2, dw in um.
+dict set in mim nom  {ca 2.00e-15 dw 0.150}
+dict set in mim high {ca 2.23e-15 dw 0.245}
+dict set in mim low  {ca 1.78e-15 dw 0.055}
+
+# The plates as lib/nutcap/mimcap.tcl paints them, from its rule values
+# (lib/nutcap/rules.tcl, um): the met3 bottom plate runs capm.3 beyond the
+# cap box on every side plus a bot tab of 2 x m3.1 on the left,
+# (tab + 2 capm.3 + w) x (2 capm.3 + l); the met4 top strap is the cap box
+# less capm.4 - m4.3 on each side.  Nothing is drawn under the met3.
+dict set in plate {tab 0.60 capm_3 0.14 capm_4 0.08 m4_3 0.065}
+
+# Layer capacitances of the extraction, from the kit's Magic technology
+# file, $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech, section extract,
+# style ngspice, the nominal table (variants (),(orig),(si)), which the
+# extraction signoff runs uses at every corner (its script selects no
+# style).  aF/um2 for areas, aF/um for edges:
+#   m3_sub, m3_edge: defaultareacap, defaultperimeter allm3 metal3 (to substrate);
+#   m4_edge: defaultperimeter allm4 metal4 (to substrate);
+#   m4m3, m4m3_edge: defaultoverlap, defaultsideoverlap allm4 metal4 allm3 metal3.
+# The MIM layer lies in plane cap1, out of the stack's order, so it shields
+# nothing: Magic also extracts met4 over met3 as a capacitor from top to bot.
+dict set in xcap {m3_sub 12.37 m3_edge 40.99 m4_edge 36.68 m4m3 84.03 m4m3_edge 70.52}
+
+# Margin of the low capacitance limit: the extraction only adds wiring in
+# parallel with the model's capacitor and never takes any away, so the low
+# side keeps 1 % only, that the row not rest on the model's last digit.
+dict set in cond c_lo_margin 0.01
 
 # Device data, tt, copied from the kit's models,
 # $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice.
@@ -298,6 +345,59 @@ proc ron_min_limit {} {
     return [expr {1.0/[num cond fs]/([num cond c_min]*log(1.0/[num cond min_res]))}]
 }
 
+# ---- the limits of the mimcap bench ---------------------------------------------
+
+# The capacitance (F) of one cap_mim_m3_1 of the cell at cap corner k (nom,
+# high, low): the kit's model, ca (w + dw)(l + dw).
+proc cmim {cell k} {
+    set dw [num mim $k dw]
+    return [expr {[num mim $k ca]*([num size $cell w] + $dw)*([num size $cell l] + $dw)}]
+}
+
+# The limits of the mimcap rows for a cell.  Returns a dict, capacitances in
+# F, areas in um2, edges in um:
+#  c_nom, c_hi, c_lo: the model's C at cap nominal, high, low;
+#  c_min, c_max: the row on C top to bot, c_lo (1 - c_lo_margin) to
+#   c_hi + c_wire, where c_wire bounds what the extraction puts between the
+#   plates: met4 over met3, overlap on the whole strap plus the edge term on
+#   its whole perimeter (the full coefficient, as if nothing beyond the
+#   edge took a share);
+#  cbot_min, cbot_max: the met3 plate to the substrate, at least its area
+#   term, at most area plus perimeter term in full;
+#  ctop_max: the met4 strap to the substrate: its area lies over the met3
+#   plate, which shields it, so only its edge term, in full.
+# The bounds come from the drawn plates and the layer table alone, before
+# any simulated value; they are never fitted to one.
+proc mimcap_limits {cell} {
+    set w [num size $cell w]; set l [num size $cell l]
+    set tab [num plate tab]; set s3 [num plate capm_3]
+    set in4 [expr {[num plate capm_4] - [num plate m4_3]}]
+    set w3 [expr {$tab + 2*$s3 + $w}]; set l3 [expr {2*$s3 + $l}]
+    set w4 [expr {$w - 2*$in4}];       set l4 [expr {$l - 2*$in4}]
+    if {$w4 <= 0 || $l4 <= 0} { error "$cell: the met4 strap of $w x $l um has no area" }
+    set a3 [expr {$w3*$l3}]; set p3 [expr {2*($w3 + $l3)}]
+    set a4 [expr {$w4*$l4}]; set p4 [expr {2*($w4 + $l4)}]
+    set af 1e-18
+    set cwire [expr {([num xcap m4m3]*$a4 + [num xcap m4m3_edge]*$p4)*$af}]
+    set cbot_area [expr {[num xcap m3_sub]*$a3*$af}]
+    set cbot_edge [expr {[num xcap m3_edge]*$p3*$af}]
+    set ctop_edge [expr {[num xcap m4_edge]*$p4*$af}]
+    set c_nom [cmim $cell nom]; set c_hi [cmim $cell high]; set c_lo [cmim $cell low]
+    return [dict create c_nom $c_nom c_hi $c_hi c_lo $c_lo c_wire $cwire \
+                a3 $a3 p3 $p3 a4 $a4 p4 $p4 \
+                c_min [expr {$c_lo*(1 - [num cond c_lo_margin])}] c_max [expr {$c_hi + $cwire}] \
+                cbot_min $cbot_area cbot_max [expr {$cbot_area + $cbot_edge}] ctop_max $ctop_edge]
+}
+
+# A limit in fF, rounded outward (down for a min, up for a max) at digits
+# after the point.
+proc fflim {c dir digits} {
+    set s [expr {10.0**$digits}]
+    set x [expr {$c*1e15*$s}]
+    set x [expr {$dir eq "min" ? floor($x + 1e-9) : ceil($x - 1e-9)}]
+    return [format %.${digits}f [expr {$x/$s}]]
+}
+
 # ---- the table -------------------------------------------------------------------
 
 # Rows are kept and printed only once every figure is made, so that a bad
@@ -357,10 +457,29 @@ proc main {} {
     if {$strongest < 10*$lim_q*1e15 || $nodummy < 10*$lim_q*1e15} {
         error "the injection bound [expr {$lim_q*1e15}] fC does not separate the tgate without dummies (Eq. 5) by 10 x"
     }
+    # The mimcap rows (the mimcap bench): the model's C at each cap corner,
+    # its spread, the plates as drawn and the limits.
+    row mim_ca_ff_um2 [fmt [lmap k {low nom high} {expr {[num mim $k ca]*1e15}}] %.3f] "fF/um2 (sw_cap_mim_ca at cap low, nom, high)"
+    row mim_dw_um     [fmt [lmap k {low nom high} {num mim $k dw}] %.3f] "um (sw_cap_mim_dw x 1e6 at cap low, nom, high)"
+    foreach cell {mimcap_100f mimcap_400f} {
+        set m [mimcap_limits $cell]
+        set tag [string map {mimcap_ ""} $cell]
+        dict with m {}
+        row cmodel_${tag}_ff [fmt [list [expr {$c_lo*1e15}] [expr {$c_nom*1e15}] [expr {$c_hi*1e15}]] %.2f] "fF (ca (w + dw)(l + dw), cap low, nom, high)"
+        row spread_${tag}_pct [fmt [list [expr {100*($c_lo/$c_nom - 1)}] [expr {100*($c_hi/$c_nom - 1)}]] %+.1f] "% (cap low, high against nom)"
+        row plates_${tag}_um [fmt [list $a3 $p3 $a4 $p4] %.2f] "um2 um um2 um (met3 area, perimeter; met4 area, perimeter)"
+        row cwire_${tag}_ff [format %.2f [expr {$c_wire*1e15}]] "fF (met4 over met3, overlap + full edge term: bound on the extraction's top-bot wiring)"
+        row limit_c_${tag}_ff "[fflim $c_min min 1] [fflim $c_max max 1]" "fF (min c_lo (1 - [num cond c_lo_margin]), max c_hi + cwire)"
+        row limit_cbot_${tag}_ff "[fflim $cbot_min min 2] [fflim $cbot_max max 2]" "fF (met3 to substrate: min area term, max area + full perimeter term)"
+        row limit_ctop_${tag}_ff "0.00 [fflim $ctop_max max 2]" "fF (met4 to substrate: area shielded by met3, max full edge term)"
+    }
     puts [join $::table \n]
 }
 
-if {[catch {main} msg]} {
-    puts stderr "sizing.tcl: $msg"
-    exit 1
+# tests/sizing.test sources the procs with ::sizing_as_library set.
+if {![info exists ::sizing_as_library]} {
+    if {[catch {main} msg]} {
+        puts stderr "sizing.tcl: $msg"
+        exit 1
+    }
 }

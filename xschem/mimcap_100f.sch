@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {mimcap_100f: one sky130_fd_pr__cap_mim_m3_1 unit, W = 6.9 um, L = 6.9 um, about 0.1 pF
-(2 fF/um2 of area plus 0.19 fF/um of perimeter). Top plate (c0, capm under met4) first.
+(the kit model: 2 fF/um2 x (w + 0.15 um)(l + 0.15 um) at nominal). Top plate (c0, capm under met4) first.
 (Nutcap architecture, section 3: mimcap).} 40 -360 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 40 -240 0 0 {name=p1 lab=top}
 C {devices/iopin.sym} 40 -200 0 0 {name=p2 lab=bot}
