@@ -50,7 +50,7 @@ C {devices/vsource.sym} 820 -280 0 0 {name=Vb4 value="dc \{vcm\} ac 1" savecurre
 C {devices/lab_pin.sym} 820 -310 0 1 {name=l23 lab=b4}
 C {devices/lab_pin.sym} 820 -250 0 1 {name=l24 lab=0}
 C {devices/code_shown.sym} 0 -160 0 0 {name=control only_toplevel=true
-value="* Default for a run by hand; signoff's corner .params come after and win.
+value="* Default for a standalone ngspice run; signoff's corner .params come after and win.
 * The plates sit at vcm (linear capacitors: the bias sets no value).
 .param vcm=1.65
 .control

@@ -125,7 +125,7 @@ C {devices/capa.sym} 300 -180 0 0 {name=Ctr m=1 value=0.4p}
 C {devices/lab_pin.sym} 300 -210 0 1 {name=l83 lab=btr}
 C {devices/lab_pin.sym} 300 -150 0 1 {name=l84 lab=0}
 C {devices/code_shown.sym} 600 -360 0 0 {name=control only_toplevel=true
-value="* Defaults for a run by hand; signoff's corner .params come after and win.
+value="* Defaults for a standalone ngspice run; signoff's corner .params come after and win.
 .param vdd=3.3
 * The injection is a few mV on a node near 1.65 V: a tight reltol keeps the
 * solver's error well under 0.01 fC (1e-5 and 1e-6 agree within 0.002 fC).
