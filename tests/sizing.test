@@ -70,7 +70,8 @@ test sizing-rows-take-limits {each row of primitives.toml carries the limit sizi
         tgate_s2_ron   [list max [lindex [dict get $t limit_ron_s2_max] 0]] \
         tgate_min_ron  [list max [lindex [dict get $t limit_ron_min_max] 0]] \
         tgate_s2_qinj  [list min -$q max $q] \
-        tgate_s2_track [list min -$tr max $tr]]
+        tgate_s2_track [list min -$tr max $tr] \
+        tgate_s2_track_time [list max [lindex [dict get $t t_track_ns] 0]]]
     foreach c {100f 400f} {
         foreach part {c cbot ctop} {
             lassign [dict get $t limit_${part}_${c}_ff] lo hi

@@ -166,4 +166,13 @@ let track_s2_pct = 100*(va_up - vb_up)/(va_up - va_0)
 print track_s2_pct
 let track_s2_pct = 100*(va_dn - vb_dn)/(va_dn - va_up)
 print track_s2_pct
+* Time to track: from the start of each step (1 ns, 11 ns) until b comes
+* within 0.01 % of the 2 V step of its final value (0.2 mV), in ns.  The
+* residual at t_track reads 0 to the printed digit; this shows the margin.
+meas tran t_up when v(btr)=2.6498 rise=1
+meas tran t_dn when v(btr)=0.6502 fall=1
+let track_time_s2_ns = (t_up - 1n)/1n
+print track_time_s2_ns
+let track_time_s2_ns = (t_dn - 11n)/1n
+print track_time_s2_ns
 .endc"}
