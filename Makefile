@@ -16,7 +16,7 @@ BENCHES = tgate mimcap
 
 all: netlist layout
 
-# ---- netlist: xschem writes netlist/CELL.spice and benches/BENCH.spice ----
+# ---- netlist: xschem writes the cells' netlists and the benches' decks ----
 # Batch xschem with the kit's xschemrc.  The cells' symbols are found through
 # XSCHEM_USER_LIBRARY_PATH (the kit's xschemrc appends it), so a bench places
 # them as {tgate_min.sym}.  A cell is written as `.subckt CELL ports` in its

@@ -20,8 +20,8 @@ proc nutcap::mimcap {args} {
     foreach {k v} [list w $w l $l x $x y $y] {
         if {![string is double -strict $v]} { error "nutcap::mimcap: $k '$v' is not a length in um" }
     }
-    # The kit's models are binned from 2 um; capm.1 is the drawn minimum.
-    set wmin [expr {max([rule capm.1], 2.0)}]
+    # capm.1 is the drawn minimum; the kit's model starts at capm.model_min.
+    set wmin [expr {max([rule capm.1], [rule capm.model_min])}]
     if {$w < $wmin - 1e-9 || $l < $wmin - 1e-9} {
         error "nutcap::mimcap: w = $w um, l = $l um: under the minimum $wmin um (capm.1 and the model's range)"
     }

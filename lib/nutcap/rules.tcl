@@ -81,6 +81,9 @@ namespace eval nutcap {
         capm.8        0.10
         capm.11       1.34
     }
+    # Not a drawing rule: the smallest cap_mim_m3_1 side the kit's model and
+    # device generator take (the generator's defaults, wmin lmin 2.00 um).
+    set rules(capm.model_min) 2.00
 }
 
 # The value of one rule, in um.  An unknown name is an error, never a default.

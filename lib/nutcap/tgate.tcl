@@ -24,7 +24,7 @@
 
 proc nutcap::tgate {args} {
     if {[llength $args] == 1} { set args [lindex $args 0] }
-    set p [dict merge {l 0.5 sides b x 0 y 0} $args]
+    set p [dict merge [list l [rule poly.13] sides b x 0 y 0] $args]
     foreach k {wn wp nf} {
         if {![dict exists $p $k]} { error "nutcap::tgate: missing argument '$k'" }
     }
