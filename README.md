@@ -40,7 +40,7 @@ for the front stage of a pipelined ADC, signed off over tt, ss and ff at -40,
 | `analysis/` | hand analysis (`tclsh analysis/sizing.tcl`) |
 | `signoff/` | sign-off configurations, the locked table, `pending` |
 | `tests/` | tcltest suite, `tclsh tests/all.tcl` |
-| `docs/`, `doc/` | cost budget, review table, design-review cases |
+| `docs/`, `doc/` | run budget, review table, injection attempts; the second review's cases |
 
 ## Library
 
@@ -58,6 +58,10 @@ Each proc paints into Magic's edit cell and returns a dict of its pins
 
 `signoff/primitives.toml`: `tgate_min` (0.42/0.42 um, 2 fingers),
 `tgate_s2` (2.5/5 um, 4 fingers), `mimcap_100f` (6.9 x 6.9 um) and
-`mimcap_400f` (14 x 14 um), with the tgate bench. `signoff/sha.toml` prints
-every row of the table; nothing of the SHA is built yet, and each row is open
-in `signoff/pending`.
+`mimcap_400f` (14 x 14 um), with the tgate bench (Ron over 0.65 to 2.65 V,
+charge left on 0.4 pF, tracking) and the mimcap bench (C and plate
+parasitics), at tt, ss and ff, each at -40, 27 and 125 C. Its limits come from
+`tclsh analysis/sizing.tcl`. One row, the tgate_s2 injection residual, is
+unmet and recorded as out of reach (docs/tgate_qinj.md), so the run ends
+SIGNOFF OPEN. `signoff/sha.toml` prints every row of the table; nothing of
+the SHA is built yet, and each row is open in `signoff/pending`.
