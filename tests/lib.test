@@ -9,13 +9,25 @@ namespace eval magic {
     variable labels {}
     proc box {args} {
         variable cur
+        variable units
         if {[lindex $args 0] eq "values"} {
+            if {[llength $args] == 1} {
+                if {$units ne "microns"} { error "stub: box values read in $units units" }
+                return [cellbox_um]
+            }
             set cur [lmap v [lrange $args 1 end] {string map {um {}} $v}]
         }
     }
     proc paint {layer} { variable cur; variable painted; lappend painted [list $layer {*}$cur] }
     proc label {net args} { variable cur; variable labels; lappend labels [list $net {*}$cur] }
     proc reset {} { variable painted {}; variable labels {} }
+    # For a ring around the edit cell: the cell's name, its box in um.
+    variable self cellA
+    variable units internal
+    proc cellname {args} { variable self; return $self }
+    proc select {args} {}
+    proc units {args} { variable units; if {[llength $args]} { set units [lindex $args 0] }; return "$units noprint" }
+    proc cellbox_um {} { return {1.0 2.0 4.0 3.5} }
     proc of {layer} { variable painted; lmap p $painted {expr {[lindex $p 0] eq $layer ? $p : [continue]}} }
 }
 source lib/nutcap/rules.tcl
@@ -77,6 +89,19 @@ test ring-closed {the ring's tap, li1 and met1 each close around the box} -setup
     }
     list $ok [expr {[lindex [dict get $r inner] 0] <= -[nutcap::rule difftap.15b]}]
 } -result {{1 1 1} 1}
+test ring-cell {a ring around the edit cell wraps the cell's box} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::guardring type p cell cellA net vss]
+    set c [nutcap::gridup [nutcap::rule difftap.15b]]
+    list [lmap v [dict get $r inner] {format %.3f $v}] [lindex [magic::units] 0]
+} -result [list [lmap v [list [expr {1.0 - 0.37}] [expr {2.0 - 0.37}] [expr {4.0 + 0.37}] [expr {3.5 + 0.37}]] {format %.3f $v}] internal]
+test ring-cell-other {a ring around a cell that is not the edit cell fails} -body {
+    nutcap::guardring type p cell cellB net vss
+} -returnCodes error -match glob -result "*cell 'cellB' is not the edit cell*"
+test ring-cell-and-box {a ring given both a cell and a box fails} -body {
+    nutcap::guardring type p cell cellA box {0 0 1 1} net vss
+} -returnCodes error -match glob -result "*give cell or box, not both*"
 test ring-nwell {an n-tap ring sits in an nwell difftap.19 beyond the tap} -setup {
     magic::reset
 } -body {
@@ -174,7 +199,7 @@ test mimcap-plates {the top plate is on met4 over the cap, the bottom on met3 ar
 } -result {4.00 5.00 0.14 metal4 metal3}
 
 # ---- in Magic: a mosrow with end dummies is clean in Magic's full DRC ----
-test mosrow-magic {a mosrow with end dummies in a guard ring: Magic DRC clean, 4 devices extracted} -body {
+test mosrow-magic {a mosrow with end dummies in a guard ring around the cell: Magic DRC clean, 4 devices extracted, both dummies tied} -body {
     set dir [file join [pwd] build/tests]
     file mkdir $dir
     set script [file join $dir mosrow_dummies.tcl]
@@ -183,7 +208,7 @@ test mosrow-magic {a mosrow with end dummies in a guard ring: Magic DRC clean, 4
         source @ROOT@/lib/nutcap/nutcap.tcl
         nutcap::begin mosrow_dummies
         set r [nutcap::mosrow type n w 1 l 0.5 gates {g g} sd {s d s} buses {s d} dummies 1 tie vss]
-        nutcap::guardring type p box [dict get $r bbox] net vss
+        nutcap::guardring type p cell mosrow_dummies net vss
         cd @DIR@
         magic::select top cell
         magic::extract all

@@ -9,7 +9,8 @@
 #
 # Arguments (a dict, lengths in um):
 #   type  p | n
-#   box   {x1 y1 x2 y2}: what the ring must enclose (devices, li1, met1)
+#   box   {x1 y1 x2 y2}: what the ring must enclose (devices, li1, met1), or
+#   cell  the edit cell's name: the ring wraps all that the cell holds so far
 #   net   the ring's net, labelled on its met1
 #   clear gap from box to the tap's inner edge (default difftap.15b, the MV
 #         n-diffusion to p-tap spacing, which is also the largest of li.3,
@@ -20,6 +21,10 @@
 proc nutcap::guardring {args} {
     if {[llength $args] == 1} { set args [lindex $args 0] }
     set p [dict merge [list clear [rule difftap.15b]] $args]
+    if {[dict exists $p cell]} {
+        if {[dict exists $p box]} { error "nutcap::guardring: give cell or box, not both" }
+        dict set p box [cellbox [dict get $p cell]]
+    }
     foreach k {type box net} {
         if {![dict exists $p $k]} { error "nutcap::guardring: missing argument '$k'" }
     }
@@ -83,4 +88,18 @@ proc nutcap::guardring {args} {
     }
     return [dict create pins $pins bbox $bbox ring [list $ox1 $oy1 $ox2 $oy2] \
                 inner [list $ix1 $iy1 $ix2 $iy2]]
+}
+
+# Bounding box in um of all that the edit cell NAME holds.
+proc nutcap::cellbox {name} {
+    if {[magic::cellname list self] ne $name} {
+        error "nutcap::guardring: cell '$name' is not the edit cell"
+    }
+    magic::select top cell
+    set was [lindex [magic::units] 0]
+    magic::units microns
+    set b [magic::box values]
+    magic::units $was
+    magic::select clear
+    return $b
 }

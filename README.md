@@ -47,7 +47,7 @@ for the front stage of a pipelined ADC, signed off over tt, ss and ff at -40,
 | primitive | arguments | draws |
 |---|---|---|
 | `nutcap::mosrow` | type, w, l, gates, sd, buses, gside, dummies, tie | one shared-diffusion finger row, contact columns, gate bars, met2 buses, tied-off end dummies |
-| `nutcap::guardring` | type (p/n), box, net | closed tap ring on diffusion, li1 and met1 (n ring in nwell) |
+| `nutcap::guardring` | type (p/n), box or cell, net | closed tap ring on diffusion, li1 and met1 (n ring in nwell) |
 | `nutcap::tgate` | wn, wp, l, nf, sides | n and p switch, each with a half-size dummy on the held side, each row in its own ring |
 | `nutcap::mimcap` | w, l | one cap_mim_m3_1, bottom on met3, top on met4 |
 
