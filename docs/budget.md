@@ -11,7 +11,7 @@ simulations running beside them (so the core time is the figure to use).
 |---|---|---|---|---|
 | netlists (4 cells, 2 benches) | `make views` | 0.35 | 0.34 | xschem batch, 6 runs |
 | layouts (4 cells) | `make layout` | 1.72 | 1.72 | Magic, 4 runs |
-| own tests | `tclsh tests/all.tcl` (46 tests) | 8.29 | 8.27 | 3 ideal-element decks, 1 Magic run, sizing.tcl 8 times, 1 ngspice Ron run with the kit's models (about 4 s of model loading) |
+| own tests | `tclsh tests/all.tcl` (49 tests) | 6.88 | 6.88 | 3 ideal-element decks, 1 Magic run, sizing.tcl 8 times, 1 ngspice Ron run with the kit's models (about 4 s of model loading) |
 | DRC, 4 cells | `signoff run signoff/primitives.toml --only drc` | 5.64 | 7.23 | KLayout deck and Magic full rules |
 | LVS, 4 cells | `signoff run signoff/primitives.toml --only lvs` | 1.35 | 3.65 | Magic extraction, netgen |
 | PEX, 4 cells | `signoff run signoff/primitives.toml --only pex` | 1.33 | 3.46 | Magic, parasitics "c" |
@@ -19,7 +19,7 @@ simulations running beside them (so the core time is the figure to use).
 | bench mimcap, 9 corner-temperatures | `signoff sim signoff/primitives.toml mimcap` | 2.03 | 4.52 | 4 MIM instances, 1 operating point and 1 AC point a run, about 0.5 core s a run |
 | all of primitives.toml | `signoff run signoff/primitives.toml` | 6.47 | 27.63 | the above together |
 | all of sha.toml | `signoff run signoff/sha.toml` | 1.05 | 1.81 | no bench written yet: only the lock check and the row listing run |
-| the whole CI step from a clean build | `make test` (after `rm -rf build`) | 12.44 | 32.76 | everything above |
+| the whole CI step from a clean build | `make test` (after `rm -rf build`) | 16.93 | 41.82 | everything above |
 
 Against the plan's targets (section 5): DRC, LVS and PEX of these 4 cells
 take about 14 core s of the 15 core-minute target for about 14 cells;
