@@ -44,7 +44,7 @@ proc nutcap::guardring {args} {
     set tcon [expr {$type eq "p" ? "mvpsc" : "mvnsc"}]
     set c    [rule licon.1]
     set ov   [rule licon.7]
-    set tw   [expr {$c + 2 * $ov}]
+    set tw   [ringwidth]
     set gap  [expr {max([rule licon.2], [rule ct.2])}]
     set clear [gridup $clear]
 
@@ -102,4 +102,10 @@ proc nutcap::cellbox {name} {
     magic::units $was
     magic::select clear
     return $b
+}
+
+# Width of the ring's tap (and its li1 and met1): one contact and its licon.7
+# overlap on both sides.
+proc nutcap::ringwidth {} {
+    return [expr {[rule licon.1] + 2 * [rule licon.7]}]
 }

@@ -114,6 +114,9 @@ proc nutcap::mosrow {args} {
         dict set busbox [lindex $buses $i] $bb
         dict lappend pins [lindex $buses $i] $bb
     }
+    # A column's met1 is as wide as the via1 on it (Magic checks the overlap
+    # along each whole via edge).
+    set mw [expr {max($c + 2 * [rule m1.4], $v1)}]
     for {set k 0} {$k <= $nf} {incr k} {
         set x1 [expr {$e + $k * $pitch}]
         set x2 [expr {$x1 + $c}]
@@ -126,9 +129,6 @@ proc nutcap::mosrow {args} {
         lappend drawn [_rp mcon $x1 $cy1 $x2 $cy2]
         set xm [expr {($x1 + $x2) / 2.0}]
         # met1 runs past the via1 by via.5a - via.4a, the overlap in one direction.
-        # The column is as wide as the via1 on it (Magic checks the overlap
-        # along each whole via edge).
-        set mw [expr {max($c + 2 * [rule m1.4], $v1)}]
         lappend drawn [_rp metal1 [expr {$xm - $mw / 2.0}] \
                            [expr {$yb + ($bw - $v1) / 2.0 - ([rule via.5a] - [rule via.4a])}] \
                            [expr {$xm + $mw / 2.0}] [expr {$cy2 + [rule m1.5]}]]
@@ -166,7 +166,6 @@ proc nutcap::mosrow {args} {
         foreach k [list 0 $nf] bar [list [lindex $bars 0] [lindex $bars end]] {
             set x1 [expr {$e + $k * $pitch}]
             set xm [expr {$x1 + $c / 2.0}]
-            set mw [expr {max($c + 2 * [rule m1.4], $v1)}]
             lassign $bar lay bx1 by1 bx2 by2
             # bar is in absolute, mirrored coordinates: take it back to the frame.
             set fy1 [expr {$gside eq "down" ? $w - ($by2 - $y) : $by1 - $y}]

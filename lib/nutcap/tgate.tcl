@@ -48,7 +48,7 @@ proc nutcap::tgate {args} {
     set nrow [dict create type n w $wn l $l gates $n_gates sd $n_sd buses {b a} gside up]
     set prow [dict create type p w $wp l $l gates $p_gates sd $p_sd buses {b a} gside down]
 
-    set tw [expr {[rule licon.1] + 2 * [rule licon.7]}]
+    set tw [ringwidth]
     set clear [gridup [rule difftap.15b]]
 
     # nfet row and its p-tap ring: place the ring's outer corner at (x, y).
@@ -102,8 +102,7 @@ proc nutcap::tgate {args} {
     set v2 [drawn via2]
     set mw [gridup [expr {$v2 + 2 * [rule m3.4]}]]
     lassign [dict get $pring_n ring] rx1 ry1 rx2 ry2
-    set tw_ring [expr {[rule licon.1] + 2 * [rule licon.7]}]
-    set mw [expr {max($mw, $tw_ring)}]
+    set mw [expr {max($mw, $tw)}]
     foreach net {a b} x1 [list $rx1 [expr {$rx2 - $mw}]] {
         set xm [expr {$x1 + $mw / 2.0}]
         set ys {}
