@@ -40,7 +40,7 @@ for the front stage of a pipelined ADC, signed off over tt, ss and ff at -40,
 | `analysis/` | hand analysis (`tclsh analysis/sizing.tcl`) |
 | `signoff/` | sign-off configurations, the locked table, `pending` |
 | `tests/` | tcltest suite, `tclsh tests/all.tcl` |
-| `docs/`, `doc/` | run budget, review table, injection attempts; the second review's cases |
+| `doc/` | run budget, review table, injection attempts, the second review's cases |
 
 ## Library
 
@@ -62,6 +62,6 @@ Each proc paints into Magic's edit cell and returns a dict of its pins
 charge left on 0.4 pF, tracking) and the mimcap bench (C and plate
 parasitics), at tt, ss and ff, each at -40, 27 and 125 C. Its limits come from
 `tclsh analysis/sizing.tcl`. One row, the tgate_s2 injection residual, is
-unmet and recorded as out of reach (docs/tgate_qinj.md), so the run ends
+unmet and recorded as out of reach (doc/tgate_qinj.md), so the run ends
 SIGNOFF OPEN. `signoff/sha.toml` prints every row of the table; nothing of
 the SHA is built yet, and each row is open in `signoff/pending`.

@@ -17,5 +17,5 @@ The cases of the second review of the plan are in doc/design_review.rst.
 | R9 | two inputs of the noise figure read wrong at corners | every capacitance simulated from the extracted cells at its corner | mimcap cells are extracted by signoff's pex now; caparray bench (next issue) | mimcap extracted; caparray not built |
 | R10 | planted faults never reach what signoff simulates | each [[fault]] with a build line; a test on a clean copy that the build changes the extracted netlist | signoff faults check | no fault written yet; pending nutcap:fault:* |
 | R11 | the structure check can be fooled | checks/structure.tcl, checks/intent/ | its tests; fault guard_ring_deleted | not built (caparray issue); pending nutcap:check:structure |
-| R12 | the tgate's injection test against Eq. 5 means nothing with dummies | signoff/primitives.toml tgate rows: tgate_s2 with its dummies against an absolute residual bound set in analysis/sizing.tcl | spec rows of bench tgate at the 9 corner-temperatures | bound and bench in place; the row is unmet and out of reach with half-size dummies (docs/tgate_qinj.md, three attempts); Eq. 5 on one device without dummies, and the dummies-removed case, come with step 1 |
-| R13 | compute budget not measured | docs/budget.md | measured core-time of every check and bench run | measured for what this step runs |
+| R12 | the tgate's injection test against Eq. 5 means nothing with dummies | signoff/primitives.toml tgate rows: tgate_s2 with its dummies against an absolute residual bound set in analysis/sizing.tcl | spec rows of bench tgate at the 9 corner-temperatures | bound and bench in place; the row is unmet and out of reach with half-size dummies (doc/tgate_qinj.md, three attempts); Eq. 5 on one device without dummies, and the dummies-removed case, come with step 1 |
+| R13 | compute budget not measured | doc/budget.md | measured core-time of every check and bench run | measured for what this step runs |
