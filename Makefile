@@ -12,7 +12,7 @@ CELLS   = tgate_min tgate_s2 mimcap_100f mimcap_400f
 # Benches written from xschem/bench/BENCH.sch.
 BENCHES = tgate mimcap
 
-.PHONY: all views netlist layout test tests signoff clean
+.PHONY: all views netlist layout test tests signoff mutants clean
 
 all: netlist layout
 
@@ -90,6 +90,36 @@ test: views layout
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "---- signoff/pending (open items) ----"; \
 	grep -Ev '^[[:space:]]*(#|$$)' signoff/pending; \
+	exit $$status
+
+# ---- mutants: planted mistakes that the tests must catch (architecture, 13) ----
+# Each tests/mutants/NAME.patch (first line: a deliberate test bug) is applied
+# to its own copy of the project by tests/mutants/run.sh, and tests/all.tcl
+# must fail there.  A survivor stands in signoff/pending as
+# nutcap:mutant:NAME with its reason, never deleted.  The target fails on a
+# patch that does not apply, a survivor not listed, a listed row whose
+# mistake is now caught (remove the row), or no mutant at all.
+MUTANTS ?= $(sort $(wildcard tests/mutants/*.patch))
+JOBS    ?= 2
+
+mutants:
+	@mkdir -p build/mutants
+	@test -n "$(MUTANTS)" || { echo "mutants: no tests/mutants/*.patch"; exit 1; }
+	@printf '%s\n' $(MUTANTS) | xargs -P $(JOBS) -n 1 bash tests/mutants/run.sh \
+	  > build/mutants/summary.txt; rc=$$?; \
+	sort build/mutants/summary.txt; status=0; \
+	[ $$rc -eq 0 ] || status=1; \
+	for m in $(MUTANTS); do \
+	  n=$$(basename $$m .patch); \
+	  line=$$(grep "^mutant $$n: " build/mutants/summary.txt); \
+	  listed=$$(grep -Ec "^nutcap:mutant:$$n([[:space:]]|$$)" signoff/pending); \
+	  case "$$line" in \
+	    "mutant $$n: caught"*)   [ $$listed -eq 0 ] || { echo "mutants: $$n is caught; remove nutcap:mutant:$$n from signoff/pending"; status=1; } ;; \
+	    "mutant $$n: survived"*) [ $$listed -eq 1 ] || { echo "mutants: $$n survived and is not listed in signoff/pending as nutcap:mutant:$$n"; status=1; } ;; \
+	    *) echo "mutants: $$n gave no verdict"; status=1 ;; \
+	  esac; \
+	done; \
+	echo "mutants: $$(grep -c ': caught' build/mutants/summary.txt) caught, $$(grep -c ': survived' build/mutants/summary.txt) survived, of $(words $(MUTANTS))"; \
 	exit $$status
 
 clean:

@@ -198,6 +198,135 @@ test mimcap-plates {the top plate is on met4 over the cap, the bottom on met3 ar
         [format %.2f [expr {$mx2 - $cx2}]] [lindex [dict get $r pins top] 0 0] [lindex [dict get $r pins bot] 0 0]
 } -result {4.00 5.00 0.14 metal4 metal3}
 
+# ---- the grid (design review of the first cells, F1) ----
+# A box is placed by its start edge or its centre on the 5 nm grid and then
+# given its full width; an argument off the grid is refused, never rounded.
+test grid-steps {a length on the grid is a whole count of 5 nm steps} -body {
+    list [nutcap::steps 1.005] [nutcap::steps -0.515] [nutcap::steps 0.1]
+} -result {201 -103 20}
+test grid-off {a length half a step off the grid is refused with the rule} -body {
+    nutcap::steps 1.0025 "finger width"
+} -returnCodes error -match glob -result "*finger width = 1.0025 um is off the 5 nm grid (x.1b)*"
+test grid-mid-odd {the centre of a box of an odd count of steps lies on the grid, half a step left} -body {
+    list [format %.3f [nutcap::mid 1.0 0.515]] [format %.3f [nutcap::mid 1.0 0.52]]
+} -result {1.255 1.260}
+test grid-span-full {a box placed by its centre keeps its full width, odd or even} -body {
+    set r {}
+    foreach {c w} {1.255 0.515 1.2575 0.17 2.0 0.26 -0.13 0.26} {
+        if {[catch {nutcap::span $c $w} s]} { lappend r "refused $c"; continue }
+        lassign $s a b
+        lappend r [format "%.3f %.3f %.3f" $a $b [expr {$b - $a}]]
+    }
+    set r
+} -result {{1.000 1.515 0.515} {refused 1.2575} {1.870 2.130 0.260} {-0.260 0.000 0.260}}
+test grid-span-inverse {span of mid gives back the box, for widths of 1 to 120 steps} -body {
+    set bad {}
+    for {set n 1} {$n <= 120} {incr n} {
+        set w [expr {$n * 0.005}]
+        lassign [nutcap::span [nutcap::mid 0.735 $w] $w] a b
+        if {abs($a - 0.735) > 1e-9 || abs($b - 0.735 - $w) > 1e-9} { lappend bad $n }
+    }
+    set bad
+} -result {}
+test paint-offgrid {paint refuses an edge off the grid instead of rounding it} -setup {
+    magic::reset
+} -body {
+    nutcap::paint via1 0.0025 0 0.2625 0.26
+} -returnCodes error -match glob -result "*edge of a via1 box = 0.0025 um is off the 5 nm grid*"
+test paint-one-step {a box one grid step wide and high is painted} -setup {
+    magic::reset
+} -body {
+    nutcap::paint metal1 1 1 1.005 1.005
+} -result {metal1 1.000 1.000 1.005 1.005}
+test paint-empty-y {a box of no height fails} -body {
+    nutcap::paint metal1 1 1 2 1
+} -returnCodes error -match glob -result "*empty box*"
+test paint-negative-y {a box whose top is under its bottom fails} -body {
+    nutcap::paint metal1 1 2 2 1.995
+} -returnCodes error -match glob -result "*empty box*"
+test mosrow-offgrid {a finger width off the grid is refused} -body {
+    nutcap::mosrow type n w 1.0025 l 0.5 gates {g} sd {s d} buses {s d}
+} -returnCodes error -match glob -result "*w = 1.0025 um is off the 5 nm grid (x.1b)*"
+test tgate-offgrid {a tgate width off the grid is refused} -body {
+    nutcap::tgate wn 1.0025 wp 2 nf 2
+} -returnCodes error -match glob -result "*wn = 1.0025 um is off the 5 nm grid (x.1b)*"
+test tgate-offgrid-place {a tgate placed off the grid is refused} -body {
+    nutcap::tgate wn 1 wp 2 nf 2 y 0.0025
+} -returnCodes error -match glob -result "*y = 0.0025 um is off the 5 nm grid (x.1b)*"
+test mimcap-offgrid {a MIM side off the grid is refused} -body {
+    nutcap::mimcap w 4.0025 l 4
+} -returnCodes error -match glob -result "*w = 4.0025 um is off the 5 nm grid (x.1b)*"
+test ring-offgrid {a ring around a box off the grid is refused} -body {
+    nutcap::guardring type p box {0 0 3.0025 2} net vss
+} -returnCodes error -match glob -result "*box corner 3.0025 um is off the 5 nm grid*"
+test tgate-l515-ongrid {the 0.515 um tgate: every painted box and every returned pin lies on the grid, and each via1 has its full drawn width (7 contact columns a row, 2 straps of 2: 18 via1)} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::tgate wn 2.5 wp 5 l 0.515 nf 4]
+    set off 0
+    set boxes [concat $magic::painted {*}[dict values [dict get $r pins]]]
+    foreach b $boxes {
+        foreach v [lrange $b 1 4] {
+            if {abs($v / 0.005 - round($v / 0.005)) > 1e-6} { incr off }
+        }
+    }
+    set v1 [nutcap::drawn via1]
+    set narrow 0
+    foreach b [magic::of via1] {
+        lassign $b l x1 y1 x2 y2
+        if {abs($x2 - $x1 - $v1) > 1e-6 || abs($y2 - $y1 - $v1) > 1e-6} { incr narrow }
+    }
+    list [expr {[llength $boxes] > 100}] $off [llength [magic::of via1]] $narrow
+} -result {1 0 18 0}
+
+# ---- each limit of the library just inside and just outside ----
+test mosrow-width-edge {a finger of exactly 0.42 um (difftap.2) is drawn, 0.415 um is refused} -setup {
+    magic::reset
+} -body {
+    set ok [llength [dict get [nutcap::mosrow type n w 0.42 l 0.5 gates {g} sd {s d} buses {s d}] devices]]
+    list $ok [catch {nutcap::mosrow type n w 0.415 l 0.5 gates {g} sd {s d} buses {s d}} m] [string match "*difftap.2*" $m]
+} -result {1 1 1}
+test mosrow-length-edge {a gate of exactly 0.50 um (poly.13) is drawn, 0.495 um is refused} -setup {
+    magic::reset
+} -body {
+    set ok [llength [dict get [nutcap::mosrow type n w 1 l 0.5 gates {g} sd {s d} buses {s d}] devices]]
+    list $ok [catch {nutcap::mosrow type n w 1 l 0.495 gates {g} sd {s d} buses {s d}} m] [string match "*poly.13*" $m]
+} -result {1 1 1}
+test mosrow-dummies-edge {zero dummies are drawn, -1 is refused} -setup {
+    magic::reset
+} -body {
+    set ok [llength [dict get [nutcap::mosrow type n w 1 l 0.5 gates {g} sd {s d} buses {s d} dummies 0] devices]]
+    list $ok [catch {nutcap::mosrow type n w 1 l 0.5 gates {g} sd {s d} buses {s d} dummies -1 tie vss} m] [string match "*not a count*" $m]
+} -result {1 1 1}
+test tgate-nf-edge {2 fingers are drawn; 0 and 3 are refused} -setup {
+    magic::reset
+} -body {
+    set ok [llength [dict get [nutcap::tgate wn 1 wp 1 nf 2] devices]]
+    list $ok [catch {nutcap::tgate wn 1 wp 1 nf 0}] [catch {nutcap::tgate wn 1 wp 1 nf 3}]
+} -result {6 1 1}
+test mimcap-width-edge {a MIM of exactly 2.0 um wide is drawn, 1.995 um is refused} -setup {
+    magic::reset
+} -body {
+    set ok [llength [dict get [nutcap::mimcap w 2.0 l 4] devices]]
+    list $ok [catch {nutcap::mimcap w 1.995 l 4} m] [string match "*under the minimum 2.0 um*" $m]
+} -result {1 1 1}
+test mimcap-length-edge {a MIM of exactly 2.0 um long is drawn, 1.995 um is refused} -setup {
+    magic::reset
+} -body {
+    set ok [llength [dict get [nutcap::mimcap w 4 l 2.0] devices]]
+    list $ok [catch {nutcap::mimcap w 4 l 1.995} m] [string match "*under the minimum 2.0 um*" $m]
+} -result {1 1 1}
+test ring-size-edge {a ring around a box one step wide is drawn; one of no height is refused} -setup {
+    magic::reset
+} -body {
+    set r [nutcap::guardring type p box {0 0 0.005 1} net vss]
+    list [llength [dict get $r ring]] [catch {nutcap::guardring type p box {0 0 1 0} net vss}]
+} -result {4 1}
+test bbox-orders {the bounding box is the same whichever box comes first} -body {
+    set a {m 0 1 2 3}; set b {m -1 2 1 5}
+    list [nutcap::bbox_of [list $a $b]] [nutcap::bbox_of [list $b $a]]
+} -result {{-1 1 2 5} {-1 1 2 5}}
+
 # ---- in Magic: a mosrow with end dummies is clean in Magic's full DRC ----
 test mosrow-magic {a mosrow with end dummies in a guard ring around the cell: Magic DRC clean, 4 devices extracted, both dummies tied} -body {
     set dir [file join [pwd] build/tests]
@@ -233,3 +362,61 @@ test mosrow-magic {a mosrow with end dummies in a guard ring around the cell: Ma
     set res
 } -result {drc=0 devices=4 tied=2}
 
+
+# ---- in Magic: the tgate at a gate length on an odd multiple of the grid ----
+# Design review of the first cells, F1: with L = 0.515 um the gate centres lie
+# half a grid step off the grid; a via1 whose two edges were rounded apart came
+# out 0.255 um wide, Magic wrote no cut for it into the GDS and phi was open on
+# one n and one p gate.  Two Magic runs: the first builds the cell with the
+# library and runs Magic's full DRC on the .mag; the second reads only the
+# GDS, as the sign-off's LVS does, and extracts it: each of the 12 gates
+# (6 on phi, 6 on phib, dummies included) must be on its named net.
+proc magic_batch {script} {
+    set rc [catch {exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc << "if {\[catch {source $script} e\]} {puts \"RESULT error: \$e\"}\nexit 0\n" 2>@1} out]
+    return $out
+}
+test tgate-l515-magic {tgate wn 2.5 wp 5 l 0.515 nf 4: Magic DRC clean on the .mag, and its GDS extracts with every gate on phi or phib} -body {
+    set dir [file join [pwd] build/tests/tgate_l515]
+    file delete -force $dir
+    file mkdir $dir
+    set s1 [file join $dir build.tcl]
+    set f [open $s1 w]
+    puts $f [string map [list @ROOT@ [pwd] @DIR@ $dir] {
+        source @ROOT@/lib/nutcap/nutcap.tcl
+        nutcap::begin tgate_l515
+        nutcap::tgate wn 2.5 wp 5 l 0.515 nf 4
+        nutcap::finish tgate_l515 {a b phi phib vdd vss} @DIR@
+        magic::drc style drc(full)
+        magic::select top cell
+        magic::drc check
+        magic::drc catchup
+        set n 0
+        foreach {why boxes} [magic::drc listall why] { incr n [llength $boxes] }
+        puts "RESULT drc=$n"
+    }]
+    close $f
+    set s2 [file join $dir extract.tcl]
+    set f [open $s2 w]
+    puts $f [string map [list @DIR@ $dir] {
+        cd @DIR@
+        magic::gds read tgate_l515.gds
+        magic::load tgate_l515
+        magic::select top cell
+        magic::extract all
+        magic::ext2spice lvs
+        magic::ext2spice -o tgate_l515_gds.spice
+        set f [open tgate_l515_gds.spice]; set sp [read $f]; close $f
+        set g {}
+        foreach line [split $sp \n] {
+            if {[regexp {^X\S+ \S+ (\S+) \S+ } $line -> gate]} { dict incr g $gate }
+        }
+        puts "RESULT gates=[lsort -stride 2 -index 0 $g]"
+    }]
+    close $f
+    set o1 [magic_batch $s1]
+    if {![regexp {RESULT (drc=\d+)} $o1 -> r1]} { error "magic build gave no result: [string range $o1 end-600 end]" }
+    if {![file exists [file join $dir tgate_l515.gds]]} { error "no GDS written" }
+    set o2 [magic_batch $s2]
+    if {![regexp {RESULT (gates=.*)} $o2 -> r2]} { error "magic extraction gave no result: [string range $o2 end-600 end]" }
+    list $r1 [string trim $r2]
+} -result {drc=0 {gates=phi 6 phib 6}}

@@ -34,6 +34,7 @@ proc nutcap::guardring {args} {
     lassign $box bx1 by1 bx2 by2
     foreach v $box {
         if {![string is double -strict $v]} { error "nutcap::guardring: box corner '$v' is not a number" }
+        if {[catch {ongrid $v}]} { error "nutcap::guardring: box corner $v um is off the 5 nm grid (x.1b)" }
     }
     if {$bx2 <= $bx1 || $by2 <= $by1} {
         error "nutcap::guardring: box $box has zero or negative size"

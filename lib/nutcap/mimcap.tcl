@@ -19,6 +19,7 @@ proc nutcap::mimcap {args} {
     dict with p {}
     foreach {k v} [list w $w l $l x $x y $y] {
         if {![string is double -strict $v]} { error "nutcap::mimcap: $k '$v' is not a length in um" }
+        if {[catch {ongrid $v}]} { error "nutcap::mimcap: $k = $v um is off the 5 nm grid (x.1b)" }
     }
     # capm.1 is the drawn minimum; the kit's model starts at capm.model_min.
     set wmin [expr {max([rule capm.1], [rule capm.model_min])}]

@@ -33,6 +33,7 @@ proc nutcap::mosrow {args} {
     if {$type ni {n p}} { error "nutcap::mosrow: type must be n or p, not '$type'" }
     foreach {k v} [list w $w l $l x $x y $y] {
         if {![string is double -strict $v]} { error "nutcap::mosrow: $k '$v' is not a length in um" }
+        if {[catch {ongrid $v} msg]} { error "nutcap::mosrow: $k = $v um is off the 5 nm grid (x.1b)" }
     }
     if {$w < [rule difftap.2] - 1e-9} {
         error "nutcap::mosrow: finger width w = $w um is under the minimum [rule difftap.2] um (difftap.2)"
@@ -79,7 +80,7 @@ proc nutcap::mosrow {args} {
             set t $y1; set y1 [expr {$w - $y2}]; set y2 [expr {$w - $t}]
         }
         set b [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
-        if {$dry} { return [list $layer {*}[lmap v $b {nutcap::grid $v}]] }
+        if {$dry} { return [list $layer {*}[lmap v $b {nutcap::ongrid $v "edge of a $layer box"}]] }
         return [nutcap::paint $layer {*}$b]
     }
 
@@ -93,13 +94,16 @@ proc nutcap::mosrow {args} {
     set padw [expr {max($l, $c + 2 * [rule licon.8])}]
     set gx {}
     for {set k 0} {$k < $nf} {incr k} {
+        # The gate by its start edge, then every box on it by the gate's
+        # centre on the grid, each with its full width (span, mid).
         set g1 [expr {$e + $c + $sg + $k * $pitch}]
-        set gm [expr {$g1 + $l / 2.0}]
+        set gm [mid $g1 $l]
         lappend gx $gm
         lappend drawn [_rp poly $g1 [expr {-[rule poly.8]}] [expr {$g1 + $l}] $w]
-        lappend drawn [_rp poly [expr {$gm - $padw / 2.0}] $w [expr {$gm + $padw / 2.0}] \
-                           [expr {$py2 + [rule licon.8a]}]]
-        lappend drawn [_rp pc [expr {$gm - $c / 2.0}] $py1 [expr {$gm + $c / 2.0}] $py2]
+        lassign [span $gm $padw] p1 p2
+        lappend drawn [_rp poly $p1 $w $p2 [expr {$py2 + [rule licon.8a]}]]
+        lassign [span $gm $c] p1 p2
+        lappend drawn [_rp pc $p1 $py1 $p2 $py2]
     }
 
     # Contact columns: licon, li1, mcon, met1 running to the buses.
@@ -127,13 +131,14 @@ proc nutcap::mosrow {args} {
         lappend drawn [_rp $dcon $x1 $cy1 $x2 $cy2]
         lappend drawn [_rp locali $x1 [expr {$cy1 - [rule li.5]}] $x2 [expr {$cy2 + [rule li.5]}]]
         lappend drawn [_rp mcon $x1 $cy1 $x2 $cy2]
-        set xm [expr {($x1 + $x2) / 2.0}]
+        set xm [mid $x1 $c]
+        lassign [span $xm $v1] vx1 vx2
+        lassign [span [mid $yb $bw] $v1] vy1 vy2
         # met1 runs past the via1 by via.5a - via.4a, the overlap in one direction.
-        lappend drawn [_rp metal1 [expr {$xm - $mw / 2.0}] \
-                           [expr {$yb + ($bw - $v1) / 2.0 - ([rule via.5a] - [rule via.4a])}] \
-                           [expr {$xm + $mw / 2.0}] [expr {$cy2 + [rule m1.5]}]]
-        _rp via1 [expr {$xm - $v1 / 2.0}] [expr {$yb + ($bw - $v1) / 2.0}] \
-            [expr {$xm + $v1 / 2.0}] [expr {$yb + ($bw + $v1) / 2.0}]
+        lassign [span $xm $mw] mx1 mx2
+        lappend drawn [_rp metal1 $mx1 [expr {$vy1 - ([rule via.5a] - [rule via.4a])}] \
+                           $mx2 [expr {$cy2 + [rule m1.5]}]]
+        _rp via1 $vx1 $vy1 $vx2 $vy2
     }
 
     # Gate bars: one li1 bar with mcon and met1 over each run of gates on one net.
@@ -143,16 +148,16 @@ proc nutcap::mosrow {args} {
         set net [lindex $gates $k]
         set j $k
         while {$j + 1 < $nf && [lindex $gates [expr {$j + 1}]] eq $net} { incr j }
-        set bx1 [expr {[lindex $gx $k] - $c / 2.0 - [rule li.5]}]
-        set bx2 [expr {[lindex $gx $j] + $c / 2.0 + [rule li.5]}]
+        set bx1 [expr {[lindex [span [lindex $gx $k] $c] 0] - [rule li.5]}]
+        set bx2 [expr {[lindex [span [lindex $gx $j] $c] 1] + [rule li.5]}]
         lappend drawn [_rp locali $bx1 $py1 $bx2 $py2]
         lappend drawn [_rp mcon [expr {$bx1 + [rule li.5]}] $py1 [expr {$bx2 - [rule li.5]}] $py2]
         # The bar is tall enough for a via1 with its via.5a overlap (the
         # caller lands its gate strap there).
         set mh [expr {max($c + 2 * [rule m1.4], $v1 + 2 * ([rule via.5a] - [rule via.4a]))}]
-        set pm [expr {($py1 + $py2) / 2.0}]
-        set mb [_rp metal1 [expr {$bx1 + [rule li.5] - [rule m1.5]}] [expr {$pm - $mh / 2.0}] \
-                    [expr {$bx2 - [rule li.5] + [rule m1.5]}] [expr {$pm + $mh / 2.0}]]
+        lassign [span [mid $py1 $c] $mh] my1 my2
+        set mb [_rp metal1 [expr {$bx1 + [rule li.5] - [rule m1.5]}] $my1 \
+                    [expr {$bx2 - [rule li.5] + [rule m1.5]}] $my2]
         lappend drawn $mb
         dict lappend gate_bars $net $mb
         dict lappend pins $net $mb
@@ -165,14 +170,14 @@ proc nutcap::mosrow {args} {
         set bars [dict get $gate_bars $tie]
         foreach k [list 0 $nf] bar [list [lindex $bars 0] [lindex $bars end]] {
             set x1 [expr {$e + $k * $pitch}]
-            set xm [expr {$x1 + $c / 2.0}]
+            lassign [span [mid $x1 $c] $mw] mx1 mx2
             lassign $bar lay bx1 by1 bx2 by2
             # bar is in absolute, mirrored coordinates: take it back to the frame.
             set fy1 [expr {$gside eq "down" ? $w - ($by2 - $y) : $by1 - $y}]
             set fy2 [expr {$gside eq "down" ? $w - ($by1 - $y) : $by2 - $y}]
-            lappend drawn [_rp metal1 [expr {$xm - $mw / 2.0}] $cy2 [expr {$xm + $mw / 2.0}] $fy2]
-            lappend drawn [_rp metal1 [expr {min($xm - $mw / 2.0, $bx1 - $x)}] $fy1 \
-                               [expr {max($xm + $mw / 2.0, $bx2 - $x)}] $fy2]
+            lappend drawn [_rp metal1 $mx1 $cy2 $mx2 $fy2]
+            lappend drawn [_rp metal1 [expr {min($mx1, $bx1 - $x)}] $fy1 \
+                               [expr {max($mx2, $bx2 - $x)}] $fy2]
         }
     }
 

@@ -109,7 +109,8 @@ proc nutcap::drawn {what} {
 }
 
 # Round a length to the manufacturing grid (x.1b); refuse a value that is not
-# a number.
+# a number.  Only for values that are on the grid but for floating-point
+# noise, or for rounding a computed size that is then checked (gridup).
 proc nutcap::grid {v} {
     if {![string is double -strict $v]} { error "nutcap: '$v' is not a length in um" }
     set g [rule x.1b]
@@ -122,7 +123,47 @@ proc nutcap::gridup {v} {
     return [expr {ceil($v / $g - 1e-9) * $g}]
 }
 
-# Paint LAYER over a box given in um into the current edit cell.
+# A length as a whole count of grid steps (x.1b, 5 nm).  A value off the grid
+# is refused with a message naming WHAT: rounding it silently would move an
+# edge by half a step, and a box whose two edges round apart loses a step of
+# its width (a via1 of 0.255 um gets no cut; design review of the first
+# cells, F1).
+proc nutcap::steps {v {what length}} {
+    if {![string is double -strict $v]} { error "nutcap: $what '$v' is not a length in um" }
+    set g [rule x.1b]
+    set n [expr {round($v / $g)}]
+    if {abs($v / $g - $n) > 1e-6} {
+        error "nutcap: $what = $v um is off the [format %g [expr {$g * 1000}]] nm grid (x.1b)"
+    }
+    return $n
+}
+
+# The same, returning the length itself on the grid, written to the nm.
+proc nutcap::ongrid {v {what length}} {
+    return [format %.3f [expr {[steps $v $what] * [rule x.1b]}]]
+}
+
+# The centre, on the grid, of a box of width W that starts at X: X plus the
+# whole steps of half of W (for an odd count of steps, half a step left of
+# the true centre).  Both X and W must be on the grid.
+proc nutcap::mid {x w} {
+    set g [rule x.1b]
+    return [format %.3f [expr {([steps $x position] + [steps $w width] / 2) * $g}]]
+}
+
+# A box of full width W placed by its centre C on the grid: {start end},
+# start = C less the whole steps of half of W, end = start + W, so that the
+# width is never rounded.  The inverse of mid: [span [mid X W] W] is {X X+W}.
+proc nutcap::span {c w} {
+    set g [rule x.1b]
+    set n [steps $w width]
+    set s [expr {[steps $c centre] - $n / 2}]
+    return [list [format %.3f [expr {$s * $g}]] [format %.3f [expr {($s + $n) * $g}]]]
+}
+
+# Paint LAYER over a box given in um into the current edit cell.  Every edge
+# must lie on the grid (it is never rounded here: see steps), and the box must
+# have size in x and in y.
 proc nutcap::paint {layer x1 y1 x2 y2} {
     foreach v [list $x1 $y1 $x2 $y2] {
         if {![string is double -strict $v]} { error "nutcap: box corner '$v' is not a number" }
@@ -131,16 +172,16 @@ proc nutcap::paint {layer x1 y1 x2 y2} {
         error "nutcap: empty box $x1 $y1 $x2 $y2 for $layer"
     }
     set b [list]
-    foreach v [list $x1 $y1 $x2 $y2] { lappend b [format %.3fum [grid $v]] }
-    magic::box values {*}$b
+    foreach v [list $x1 $y1 $x2 $y2] { lappend b [ongrid $v "edge of a $layer box"] }
+    magic::box values {*}[lmap v $b {format %.3fum $v}]
     magic::paint $layer
-    return [list $layer [grid $x1] [grid $y1] [grid $x2] [grid $y2]]
+    return [list $layer {*}$b]
 }
 
 # Put a port label NET on LAYER at the centre of a box (a pin of the top cell).
 proc nutcap::label {net layer x1 y1 x2 y2} {
     set b [list]
-    foreach v [list $x1 $y1 $x2 $y2] { lappend b [format %.3fum [grid $v]] }
+    foreach v [list $x1 $y1 $x2 $y2] { lappend b [format %.3fum [ongrid $v "edge of label $net"]] }
     magic::box values {*}$b
     magic::label $net FreeSans 0.1um 0 0 0 c $layer
 }

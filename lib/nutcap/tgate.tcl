@@ -29,6 +29,10 @@ proc nutcap::tgate {args} {
         if {![dict exists $p $k]} { error "nutcap::tgate: missing argument '$k'" }
     }
     dict with p {}
+    foreach {k v} [list wn $wn wp $wp l $l x $x y $y] {
+        if {![string is double -strict $v]} { error "nutcap::tgate: $k '$v' is not a length in um" }
+        if {[catch {ongrid $v}]} { error "nutcap::tgate: $k = $v um is off the 5 nm grid (x.1b)" }
+    }
     if {![string is integer -strict $nf] || $nf < 2 || $nf % 2} {
         error "nutcap::tgate: nf must be an even count of at least 2, not '$nf'"
     }
@@ -81,15 +85,19 @@ proc nutcap::tgate {args} {
         set nwid [expr {[lindex $nb 3] - [lindex $nb 1]}]
         set pwid [expr {[lindex $pb 3] - [lindex $pb 1]}]
         set ref [expr {$nwid <= $pwid ? $nb : $pb}]
-        set xm [expr {([lindex $ref 1] + [lindex $ref 3]) / 2.0}]
-        set ym_n [expr {([lindex $nb 2] + [lindex $nb 4]) / 2.0}]
-        set ym_p [expr {([lindex $pb 2] + [lindex $pb 4]) / 2.0}]
+        # Each via1 by its centre on the grid with its full width (span).
+        set xm [mid [lindex $ref 1] [expr {[lindex $ref 3] - [lindex $ref 1]}]]
+        set ym_n [mid [lindex $nb 2] [expr {[lindex $nb 4] - [lindex $nb 2]}]]
+        set ym_p [mid [lindex $pb 2] [expr {[lindex $pb 4] - [lindex $pb 2]}]]
+        lassign [span $xm $v1] vx1 vx2
+        set vys {}
         foreach ym [list $ym_n $ym_p] {
-            paint via1 [expr {$xm - $v1 / 2.0}] [expr {$ym - $v1 / 2.0}] \
-                [expr {$xm + $v1 / 2.0}] [expr {$ym + $v1 / 2.0}]
+            lassign [span $ym $v1] vy1 vy2
+            paint via1 $vx1 $vy1 $vx2 $vy2
+            lappend vys $vy1 $vy2
         }
-        set s [paint metal2 [expr {$xm - $sw / 2.0}] [expr {$ym_n - $v1 / 2.0}] \
-                   [expr {$xm + $sw / 2.0}] [expr {$ym_p + $v1 / 2.0}]]
+        lassign [span $xm $sw] sx1 sx2
+        set s [paint metal2 $sx1 [lindex $vys 0] $sx2 [lindex $vys 3]]
         label $net metal2 {*}[lrange $s 1 end]
         dict lappend pins $net $s
     }
@@ -104,19 +112,18 @@ proc nutcap::tgate {args} {
     lassign [dict get $pring_n ring] rx1 ry1 rx2 ry2
     set mw [expr {max($mw, $tw)}]
     foreach net {a b} x1 [list $rx1 [expr {$rx2 - $mw}]] {
-        set xm [expr {$x1 + $mw / 2.0}]
+        lassign [span [mid $x1 $mw] $v2] vx1 vx2
         set ys {}
         foreach bb [list [dict get $nr buses $net] [dict get $pr buses $net]] {
             lassign $bb lay bx1 by1 bx2 by2
             paint metal2 [expr {min($bx1, $x1)}] $by1 [expr {max($bx2, $x1 + $mw)}] $by2
-            set ym [expr {($by1 + $by2) / 2.0}]
-            lappend ys $ym
-            paint via2 [expr {$xm - $v2 / 2.0}] [expr {$ym - $v2 / 2.0}] \
-                [expr {$xm + $v2 / 2.0}] [expr {$ym + $v2 / 2.0}]
+            lassign [span [mid $by1 [expr {$by2 - $by1}]] $v2] vy1 vy2
+            lappend ys $vy1 $vy2
+            paint via2 $vx1 $vy1 $vx2 $vy2
         }
         # met3 runs m3.4 past the outer edge of each via2.
-        set y1 [expr {[tcl::mathfunc::min {*}$ys] - $v2 / 2.0 - [rule m3.4]}]
-        set y2 [expr {[tcl::mathfunc::max {*}$ys] + $v2 / 2.0 + [rule m3.4]}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - [rule m3.4]}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + [rule m3.4]}]
         set s [paint metal3 $x1 $y1 [expr {$x1 + $mw}] $y2]
         label $net metal3 {*}[lrange $s 1 end]
         dict lappend pins $net $s
