@@ -8,7 +8,7 @@ MAGICRC  = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 # Cells signed off in signoff/primitives.toml.
-CELLS   = tgate_min tgate_s2 mimcap_100f mimcap_400f
+CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_100f mimcap_400f
 # Benches written from xschem/bench/BENCH.sch.
 BENCHES = tgate mimcap
 

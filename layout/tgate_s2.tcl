@@ -1,6 +1,8 @@
 # tgate_s2: the sampling-switch size of the tgate (wn 2.5 um, wp 5 um, 4
-# fingers each, L 0.5 um; half-size dummies on b).  Sizes: the lead's first
-# cut, to be set by the hand analysis (architecture, section 7).
+# fingers each, L 0.5 um; half-size dummies on b).  Sizes: the project's
+# first choice, before the hand analysis sizes the switches (architecture,
+# section 7); the Ron and tracking rows of signoff/primitives.toml hold at
+# this size.
 # Run from the project's root:  make layout  (Magic, sky130A).
 source lib/nutcap/nutcap.tcl
 nutcap::begin tgate_s2
