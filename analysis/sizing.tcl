@@ -11,9 +11,13 @@
 # sizing (Cin, Cfb, op-amp, power) adds procs here later.
 #
 # Run: tclsh analysis/sizing.tcl   (prints one table `name = value unit`)
-# Equations cite "Sample and Hold Amplifiers for Pipelined A/D Converters"
-# (the first reference) as Ref. 1 with its section and equation number.
-# It exits non-zero with a message on a missing or non-numeric input.
+# Equations cite the first reference, "Sample and Hold Amplifiers for
+# Pipelined A/D Converters", by its section and equation number.
+# It exits non-zero with a message on a missing or non-numeric input (and
+# prints no table), and after the table when a figure it prints lies outside
+# a limit it prints (procs check_max, check_range, check_separation).
+# tests/sizing.test holds each printed figure against a hand value or an
+# ngspice run (tests/sizing/switch.spice, tests/sizing/ktc.spice).
 
 # ---- inputs ---------------------------------------------------------------
 
@@ -90,18 +94,24 @@ dict set in cond c_lo_margin 0.01
 # $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_fet.spice.
 # Per type, the values common to all its bins, from the .model cards:
 # toxe, lint, wint, lpe0, lpeb (m), k3, k3b, dvt0..dvt2w (dvt1w in 1/m),
-# ndep, nsd (m^-3; the cards give cm^-3), rdsw (ohm um), cgdo (F/m); and
+# ndep, nsd (m^-3; the cards give cm^-3), rdsw (ohm um), cgdo and cf (F/m;
+# cf, the fringing capacitance, adds to cgdo in BSIM4's overlap), dlc, dwc
+# (m: the channel's length and width offsets of the capacitance model,
+# Leff,CV = L - 2 dlc, Weff,CV = W - 2 dwc); and
 # rsh = rsh_a nf/w + rsh_b (ohm per square, w in um), swx_nrds of the
 # .subckt sky130_fd_pr__nfet_g5v0d10v5 / pfet_g5v0d10v5.  At tt,
-# parameters_fet_tt.spice sets sw_polycd = sw_activecd = 0 and delvto = 0.
+# parameters_fet_tt.spice sets sw_polycd = sw_activecd = 0 and delvto = 0,
+# and sw_func_tox_hv_ratio = 1 (the cards divide cgdo by it).
 dict set in dev nfet {toxe 1.16e-8 lint 7.6507e-8 wint 2.1346e-8 lpe0 2.5e-8
     lpeb -2.182e-7 k3 -0.884 k3b 0.43 ndep 1.7e23 nsd 1e26
     dvt0 0 dvt1 0.53 dvt2 -0.19251 dvt0w 0.16 dvt1w 6.9091e6 dvt2w -0.036016
-    rdsw 724.62 rsh_a 89.1 rsh_b 443.5 cgdo 2.754679e-10}
+    rdsw 724.62 rsh_a 89.1 rsh_b 443.5 cgdo 2.754679e-10 cf 0
+    dlc 6.5995e-8 dwc 0}
 dict set in dev pfet {toxe 1.175e-8 lint 4.5375e-8 wint 1.2277e-8 lpe0 0
     lpeb 0 k3 -2.2405 k3b -0.172 ndep 1.7e23 nsd 1e26
     dvt0 4.657 dvt1 0.34864 dvt2 -0.030206 dvt0w -2.2 dvt1w 1.0163e6 dvt2w 0
-    rdsw 788.47 rsh_a 361 rsh_b 1489 cgdo 1.94171e-10}
+    rdsw 788.47 rsh_a 361 rsh_b 1489 cgdo 1.94171e-10 cf 1.2e-11
+    dlc 4.4983e-8 dwc 0}
 # Per bin (the .model the kit picks for L = 0.5 um and that finger width;
 # lmin lmax wmin wmax in m), each binned parameter as {P lP wP pP}:
 # P_eff = P + lP/Leff + wP/Weff + pP/(Leff Weff), binunit = 2 (BSIM4 4.5).
@@ -162,8 +172,21 @@ proc binned {key par leff weff} {
 
 # ---- device model (hand form of the kit's BSIM4 cards) ------------------------
 
+# Whether a bin holds a device of finger width w and length l (um): the
+# kit's binning rule lmin <= L < lmax, wmin <= W < wmax (bounds in m, the
+# upper one exclusive).  Both sides are compared as whole picometres, so that
+# a width on a bound (0.42 um against wmin = 4.2e-7 m) is not decided by the
+# last bit of a floating-point product.
+proc in_bin {w l lmin lmax wmin wmax} {
+    set wp [expr {round($w*1e6)}];     set lp [expr {round($l*1e6)}]
+    set wlo [expr {round($wmin*1e12)}]; set whi [expr {round($wmax*1e12)}]
+    set llo [expr {round($lmin*1e12)}]; set lhi [expr {round($lmax*1e12)}]
+    return [expr {$lp >= $llo && $lp < $lhi && $wp >= $wlo && $wp < $whi}]
+}
+
 # One device of a tgate: type n or p, its bin, W per finger and L (um), m.
-# Returns a dict of Leff, Weff (m), Cox (F/m2), phis (V), the bin's values.
+# Returns a dict of Leff, Weff (m; and Leff,CV, Weff,CV of the capacitance
+# model), Cox (F/m2), phis (V), the bin's values.
 proc device {cell type} {
     set t [expr {$type eq "n" ? "nfet" : "pfet"}]
     set w [num size $cell w$type]
@@ -172,12 +195,13 @@ proc device {cell type} {
     set key $cell,$type
     # The kit's bin must be the one ngspice picks for this W and L.
     foreach b {lmin lmax wmin wmax} { set $b [num bin $key $b] }
-    set lm [expr {$l*1e-6*(1 + 1e-9)}]; set wm [expr {$w*1e-6*(1 + 1e-9)}]
-    if {!($lm >= $lmin && $lm < $lmax && $wm >= $wmin && $wm < $wmax)} {
+    if {![in_bin $w $l $lmin $lmax $wmin $wmax]} {
         error "bin [dict get $::in bin $key model] does not hold W = $w um, L = $l um"
     }
     set leff [expr {$l*1e-6 - 2*[num dev $t lint]}]
     set weff [expr {$w*1e-6 - 2*[num dev $t wint]}]
+    set leffcv [expr {$l*1e-6 - 2*[num dev $t dlc]}]
+    set weffcv [expr {$w*1e-6 - 2*[num dev $t dwc]}]
     set toxe [num dev $t toxe]
     set cox  [expr {[num const eps_ox_r]*[num const eps0]/$toxe}]
     # BSIM4: phis = 0.4 + (kT/q) ln(NDEP/ni) + PHIN, PHIN = 0 (kit cards).
@@ -187,6 +211,7 @@ proc device {cell type} {
     set phis [expr {0.4 + $vtm*log($ndep/$ni)}]
     set vbi  [expr {$vtm*log($ndep*[num dev $t nsd]/($ni*$ni))}]
     set d [dict create type $type t $t w $w l $l m $m leff $leff weff $weff \
+               leffcv $leffcv weffcv $weffcv \
                toxe $toxe cox $cox phis $phis vbi $vbi ndep $ndep]
     foreach p {vth0 k1 k2 u0 ua ub uc} { dict set d $p [binned $key $p $leff $weff] }
     return $d
@@ -236,8 +261,14 @@ proc rsd {d} {
 
 # ---- the figures ---------------------------------------------------------------
 
-# kT/C noise, rms (V): Ref. 1, section 2.1 (64 uV on 1 pF, 200 uV on 0.1 pF).
+# kT/C noise, rms (V), at 300 K as the reference takes it: "Sample and Hold
+# Amplifiers for Pipelined A/D Converters", section 2.1 (64 uV on 1 pF,
+# 200 uV on 0.1 pF).
 proc ktc {c {tk 300.0}} { return [expr {sqrt([num const k]*$tk/$c)}] }
+
+# f3dB of a switch of on-resistance r (ohm) on c (F), Hz: "Sample and Hold
+# Amplifiers for Pipelined A/D Converters", section 1.1, Eq. 1, f3dB = 1/(2 pi Ron C).
+proc f3db {r c} { return [expr {1.0/(2*acos(-1)*$r*$c)}] }
 
 # The input levels, vin_lo to vin_hi in nlev equal steps (V).
 proc levels {} {
@@ -260,7 +291,8 @@ proc bias {d vin} {
 }
 
 # On-resistance of a tgate (ohm) at vin: n and p in parallel, each its
-# channel plus series resistance (Ref. 1, section 2.2: the transmission gate).
+# channel plus series resistance ("Sample and Hold Amplifiers for Pipelined
+# A/D Converters", section 2.2: the CMOS transmission gate).
 proc ron {cell vin} {
     set g 0.0
     foreach type {n p} {
@@ -273,19 +305,24 @@ proc ron {cell vin} {
     return [expr {1.0/$g}]
 }
 
-# Channel charge of one device (C, magnitude), Ref. 1, Eq. 3, 4:
-# Q = Cox W L (Vgs - Vt), with the card's Weff, Leff and m fingers.
+# Channel charge of one device (C, magnitude), "Sample and Hold Amplifiers
+# for Pipelined A/D Converters", section 2.3, Eq. 3, 4:
+# Q = Cox W L (Vgs - Vt), m fingers, with W and L the
+# card's widths of its capacitance model, Weff,CV = W - 2 dwc and
+# Leff,CV = L - 2 dlc (BSIM4 takes the channel charge on these, not on the
+# I-V's Weff, Leff; 8 % more charge on the n device, 0.7 % on the p).
 proc qch {cell type vin} {
     set d [device $cell $type]
     lassign [bias $d $vin] vov
     if {$vov <= 0} { return 0.0 }
     dict with d {}
-    return [expr {$cox*$m*$weff*$leff*$vov}]
+    return [expr {$cox*$m*$weffcv*$leffcv*$vov}]
 }
 
 # Charge one switch device leaves on the held side when it opens fast, no
-# dummy (C, signed): half its channel charge, Ref. 1, Eq. 5; electrons for
-# the n switch (negative), holes for the p switch (positive).
+# dummy (C, signed): half its channel charge, "Sample and Hold Amplifiers
+# for Pipelined A/D Converters", section 2.3, Eq. 5; electrons for the n
+# switch (negative), holes for the p switch (positive).
 proc qhalf {cell type vin} {
     set q [qch $cell $type $vin]
     if {$q == 0} { return 0.0 }
@@ -293,23 +330,80 @@ proc qhalf {cell type vin} {
 }
 
 # Clock feedthrough of one switch device onto a large held capacitor (C,
-# signed), Ref. 1, Eq. 6, 7: q = Cgd (VDD - VSS) with Cgd = cgdo W m (the
-# card's overlap per width); the n gate falls (negative), the p gate rises.
+# signed), "Sample and Hold Amplifiers for Pipelined A/D Converters",
+# section 2.4, Eq. 6, 7: q = Cgd (VDD - VSS), the n gate falls (negative), the p gate rises.  Cgd
+# from the card's bias-independent overlap: (cgdo + cf) Weff,CV m, as BSIM4
+# (capmod = 2) sums them; cf = 0 on the n card, 6 % of cgdo on the p card.
+# Left out: the card's LDD overlap cgdl, which depends on Vgd; on the n
+# device off at 2.65 V it adds 0.74 fC to 9.09 fC (capmod 2 form).
 proc qft {cell type} {
     set d [device $cell $type]
     dict with d {}
     set s [expr {$type eq "n" ? -1.0 : 1.0}]
-    return [expr {$s*[num dev $t cgdo]*$m*$weff*[num cond vdd]}]
+    return [expr {$s*([num dev $t cgdo] + [num dev $t cf])*$m*$weffcv*[num cond vdd]}]
 }
 
 # Track time (s): T/2 less the phase gaps (Nutcap architecture, section 2).
 proc t_track {} { return [expr {0.5/[num cond fs] - [num cond t_gaps]}] }
 
+# Residual of a step after time t through one pole tau (fraction of the
+# step): exp(-t/tau), "Sample and Hold Amplifiers for Pipelined A/D
+# Converters", section 1.1, Eq. 1.
+proc track_residual {t tau} { return [expr {exp(-$t/$tau)}] }
+
+# ---- the picks: worst, strongest, greatest ---------------------------------------
+
+# The worst on-resistance over the levels (ohm): the greatest.
+proc worst_ron {r} { return [tcl::mathfunc::max {*}$r] }
+
+# The Eq. 5 charge that separates least (fC, magnitude): each device's
+# largest |q| over the levels, then the smaller of the two devices, so that
+# the bound lies 10 x under both the n and the p switch alone.
+proc strongest_eq5 {qn qp} {
+    set n [tcl::mathfunc::max {*}[lmap x $qn {expr {abs($x)}}]]
+    set p [tcl::mathfunc::max {*}[lmap x $qp {expr {abs($x)}}]]
+    return [expr {min($n, $p)}]
+}
+
+# The worst no-dummy charge over the levels (fC, magnitude): the greatest |q|.
+proc nodummy_max {q} { return [tcl::mathfunc::max {*}[lmap x $q {expr {abs($x)}}]] }
+
+# ---- the checks: a printed figure against a printed limit ------------------------
+# Each returns nothing when the figure holds and fails with a message when not.
+
+# value <= limit (both in unit).
+proc check_max {what value limit unit} {
+    if {!($value <= $limit)} {
+        error "$what = [format %.6g $value] $unit is above its limit [format %.6g $limit] $unit"
+    }
+}
+
+# lo <= value <= hi (all in unit).
+proc check_range {what value lo hi unit} {
+    if {!($value >= $lo && $value <= $hi)} {
+        error "$what = [format %.6g $value] $unit is outside its limits [format %.6g $lo] to [format %.6g $hi] $unit"
+    }
+}
+
+# The injection bound (fC) must lie at least 10 x under Eq. 5 on the device
+# that separates least (strongest_eq5) and under the worst no-dummy tgate_s2
+# (nodummy_max): a case with the dummies removed must fail it clearly
+# (design review R12).
+proc check_separation {strongest nodummy bound} {
+    if {$strongest < 10*$bound} {
+        error "the injection bound $bound fC does not separate the tgate without dummies (Eq. 5, $strongest fC) by 10 x"
+    }
+    if {$nodummy < 10*$bound} {
+        error "the injection bound $bound fC does not separate the tgate without dummies (no-dummy tgate_s2, $nodummy fC) by 10 x"
+    }
+}
+
 # ---- the limits of the tgate bench (each printed with its reason) --------------
 
 # (a) tgate_s2 Ron max (ohm).  A full-scale step must track to track_res in
-# t_track (Ref. 1, Eq. 1: a single pole, residual exp(-t/(Ron C))), so the
-# sampling network's time constant is at most t_track / ln(1/track_res).
+# t_track ("Sample and Hold Amplifiers for Pipelined A/D Converters", section 1.1,
+# Eq. 1: a single pole, residual exp(-t/(Ron C))), so the sampling network's time
+# constant is at most t_track / ln(1/track_res).
 # In the SHA that time constant is shared by S2 and the path through S1 to
 # the op-amp in unity gain, which carries the current of Cin and Cfb at once;
 # S2 takes half of it, on its own capacitor c_hold (margin 2):
@@ -320,7 +414,8 @@ proc ron_s2_limit {} {
 }
 
 # (b) tgate_s2 injection residual bound (C, absolute, either sign), with its
-# half-size dummies.  With bottom-plate sampling (Ref. 1, sections 1.3, 3)
+# half-size dummies.  With bottom-plate sampling ("Sample and Hold
+# Amplifiers for Pipelined A/D Converters", sections 1.3, 3)
 # S1 opens first and the top plates float, so none of S2's charge reaches
 # the output; if S2 opens while S1 still holds the top plate (edges too
 # close at a slow corner, or swapped), all of it does: each S2 moves the
@@ -338,9 +433,12 @@ proc q_s2_limit {} { return [expr {0.5*[num cond pedestal]*[num cond c_hold]}] }
 # switch conducts over the whole range: it must refresh the library's
 # smallest capacitor (mimcap_100f) to min_res within one clock period T.
 # A gate with either device missing or miswired is off at one end of the
-# range (the n device alone at 2.65 V, the p device alone at 0.65 V: an
-# .op of tgate_min at tt 27 C gives each above 1 Gohm there) and fails it
-# by decades.
+# range (the n device alone at 2.65 V, the p device alone at 0.65 V) and
+# fails it by decades: an .op of tgate_min at tt 27 C with the other switch
+# device removed and the dummies kept gives 1 mV / |I| = 0.107 Gohm at each
+# end (0.1068 Gohm n alone, 0.1076 Gohm p alone), the bench's figure.  That
+# current, 9.3 pA, flows as well with 0 V across: it is the leakage of node
+# b, and the device's own conduction is weaker still.
 proc ron_min_limit {} {
     return [expr {1.0/[num cond fs]/([num cond c_min]*log(1.0/[num cond min_res]))}]
 }
@@ -401,16 +499,22 @@ proc fflim {c dir digits} {
 # ---- the table -------------------------------------------------------------------
 
 # Rows are kept and printed only once every figure is made, so that a bad
-# input prints its message and no part of a table.
+# input prints its message and no part of a table.  A figure outside its
+# printed limit is collected (proc hold) and reported after the table.
 proc row {name value unit} { lappend ::table [format "%-22s = %s %s" $name $value $unit] }
 proc fmt {list f} { return [join [lmap x $list {format $f $x}] " "] }
+proc hold {script} {
+    if {[catch {uplevel 1 $script} msg]} { lappend ::fails $msg }
+}
 
 proc main {} {
+    set ref {"Sample and Hold Amplifiers for Pipelined A/D Converters"}
     set lev [levels]
     set c [num cond c_hold]
+    set ::fails {}
     set ::table [list "# sizing.tcl: tt, [num cond temp_c] C, vdd = [num cond vdd] V; per-level values at vin = [fmt $lev %.2f] V"]
-    row ktc_1p_uv      [format %.1f [expr {[ktc 1e-12]*1e6}]] "uV rms (Ref. 1, 2.1: kT/C at 300 K, 1 pF)"
-    row ktc_100f_uv    [format %.1f [expr {[ktc 0.1e-12]*1e6}]] "uV rms (Ref. 1, 2.1: 0.1 pF)"
+    row ktc_1p_uv      [format %.1f [expr {[ktc 1e-12]*1e6}]] "uV rms (kT/C at 300 K, 1 pF; $ref, section 2.1)"
+    row ktc_100f_uv    [format %.1f [expr {[ktc 0.1e-12]*1e6}]] "uV rms (kT/C at 300 K, 0.1 pF; $ref, section 2.1)"
     foreach cell {tgate_s2 tgate_min} {
         set n [device $cell n]; set p [device $cell p]
         set tag [string map {tgate_ ""} $cell]
@@ -419,61 +523,74 @@ proc main {} {
         row vt_n_${tag}_v  [fmt [lmap v $lev {lindex [bias $n $v] 1}] %.3f] "V (Vsb = vin)"
         row vt_p_${tag}_v  [fmt [lmap v $lev {lindex [bias $p $v] 1}] %.3f] "V (Vsb = vdd - vin)"
         set r [lmap v $lev {ron $cell $v}]
-        set rmax [tcl::mathfunc::max {*}$r]
+        set rmax [worst_ron $r]
         row ron_${tag}_ohm [fmt $r %.0f] ohm
-        row f3db_${tag}_mhz [format %.0f [expr {1e-6/(2*acos(-1)*$rmax*$c)}]] "MHz (Ref. 1, Eq. 1, worst level, [expr {$c*1e12}] pF)"
+        row f3db_${tag}_mhz [format %.1f [expr {[f3db $rmax $c]*1e-6}]] "MHz (f3dB = 1/(2 pi Ron C), worst level, [expr {$c*1e12}] pF; $ref, section 1.1, Eq. 1)"
         set ron_max($cell) $rmax
     }
     # Eq. 3 to 5 on tgate_s2, each device alone, no dummies; and the tgate
     # with no dummies (both halves plus the feedthrough of Eq. 6, 7).
     set qn [lmap v $lev {expr {[qhalf tgate_s2 n $v]*1e15}}]
     set qp [lmap v $lev {expr {[qhalf tgate_s2 p $v]*1e15}}]
-    set ft [expr {([qft tgate_s2 n] + [qft tgate_s2 p])*1e15}]
-    row qhalf_n_s2_fc  [fmt $qn %.2f] "fC (Ref. 1, Eq. 5, n switch alone)"
-    row qhalf_p_s2_fc  [fmt $qp %.2f] "fC (Ref. 1, Eq. 5, p switch alone)"
-    row qft_s2_fc      [format %.2f $ft] "fC (Ref. 1, Eq. 6, 7: n and p overlaps)"
+    set ftn [expr {[qft tgate_s2 n]*1e15}]
+    set ftp [expr {[qft tgate_s2 p]*1e15}]
+    set ft [expr {$ftn + $ftp}]
+    row qhalf_n_s2_fc  [fmt $qn %.2f] "fC (half the channel charge, n switch alone; $ref, section 2.3, Eq. 5)"
+    row qhalf_p_s2_fc  [fmt $qp %.2f] "fC (half the channel charge, p switch alone; $ref, section 2.3, Eq. 5)"
+    row qft_n_s2_fc    [format %.2f $ftn] "fC (feedthrough (cgdo + cf) W m VDD, n switch alone; $ref, section 2.4, Eq. 6, 7)"
+    row qft_p_s2_fc    [format %.2f $ftp] "fC (feedthrough (cgdo + cf) W m VDD, p switch alone; $ref, section 2.4, Eq. 6, 7)"
+    row qft_s2_fc      [format %.2f $ft] "fC (feedthrough, n and p overlaps; $ref, section 2.4, Eq. 6, 7)"
     set qnd [lmap a $qn b $qp {expr {$a + $b + $ft}}]
     row qnodummy_s2_fc [fmt $qnd %.2f] "fC (tgate_s2 with no dummies)"
     # Tracking: a full-scale step through tgate_s2 at its worst level.
     set tt [t_track]
     set tau [expr {$ron_max(tgate_s2)*$c}]
+    set track_pct [expr {100*[track_residual $tt $tau]}]
     row t_track_ns     [format %.2f [expr {$tt*1e9}]] "ns (T/2 - gaps at [expr {[num cond fs]/1e6}] MS/s)"
-    row track_s2_pct   [format %.3g [expr {100*exp(-$tt/$tau)}]] "% (exp(-t/(Ron C)), hand Ron at worst level)"
-    # The limits.
-    set lim_r [ron_s2_limit]
-    set lim_q [q_s2_limit]
-    set lim_m [ron_min_limit]
-    row limit_ron_s2_max  [format %.0f [expr {floor($lim_r)}]] "ohm (t_track/(2 c_hold ln(1/[num cond track_res]))), hand worst [format %.0f $ron_max(tgate_s2)] ohm"
-    row limit_qinj_s2_abs [format %.2f [expr {$lim_q*1e15}]] "fC (pedestal/2 x c_hold, with dummies, either sign)"
-    row limit_ron_min_max [format %.0f [expr {floor($lim_m)}]] "ohm (T/(c_min ln(1/[num cond min_res]))), hand worst [format %.0f $ron_max(tgate_min)] ohm"
-    row limit_track_s2    [format %.2f [expr {100*[num cond track_res]}]] "% (+-, residual of the step at t_track)"
+    row track_s2_pct   [format %.3g $track_pct] "% (exp(-t/(Ron C)), hand Ron at worst level; $ref, section 1.1, Eq. 1)"
+    # The limits, and each printed figure held to its printed limit (the
+    # limits as printed: Ron limits floored to the ohm).
+    set lim_r [expr {floor([ron_s2_limit])}]
+    set lim_q [expr {[q_s2_limit]*1e15}]
+    set lim_m [expr {floor([ron_min_limit])}]
+    set lim_t [expr {100*[num cond track_res]}]
+    row limit_ron_s2_max  [format %.0f $lim_r] "ohm (t_track/(2 c_hold ln(1/[num cond track_res]))), hand worst [format %.0f $ron_max(tgate_s2)] ohm"
+    row limit_qinj_s2_abs [format %.2f $lim_q] "fC (pedestal/2 x c_hold, with dummies, either sign)"
+    row limit_ron_min_max [format %.0f $lim_m] "ohm (T/(c_min ln(1/[num cond min_res]))), hand worst [format %.0f $ron_max(tgate_min)] ohm"
+    row limit_track_s2    [format %.2f $lim_t] "% (+-, residual of the step at t_track)"
+    hold { check_max "tgate_s2 hand worst Ron" $ron_max(tgate_s2) $lim_r ohm }
+    hold { check_max "tgate_min hand worst Ron" $ron_max(tgate_min) $lim_m ohm }
+    hold { check_max "tgate_s2 tracking residual" [expr {abs($track_pct)}] $lim_t % }
     # The bound must separate a tgate with dummies from one without: a case
     # with the dummies removed must fail it clearly (design review R12).
-    set strongest [tcl::mathfunc::min [tcl::mathfunc::max {*}[lmap x $qn {expr {abs($x)}}]] \
-                       [tcl::mathfunc::max {*}[lmap x $qp {expr {abs($x)}}]]]
-    set nodummy [tcl::mathfunc::max {*}[lmap x $qnd {expr {abs($x)}}]]
-    row sep_eq5_over_bound [format %.0f [expr {$strongest/($lim_q*1e15)}]] "(Eq. 5 single device at its strongest level / bound, >= 10)"
-    row sep_nodummy_over_bound [format %.0f [expr {$nodummy/($lim_q*1e15)}]] "(worst no-dummy tgate_s2 / bound, >= 10)"
-    if {$strongest < 10*$lim_q*1e15 || $nodummy < 10*$lim_q*1e15} {
-        error "the injection bound [expr {$lim_q*1e15}] fC does not separate the tgate without dummies (Eq. 5) by 10 x"
-    }
+    set strongest [strongest_eq5 $qn $qp]
+    set nodummy [nodummy_max $qnd]
+    row sep_eq5_over_bound [format %.0f [expr {$strongest/$lim_q}]] "(Eq. 5 single device at its strongest level / bound, >= 10)"
+    row sep_nodummy_over_bound [format %.0f [expr {$nodummy/$lim_q}]] "(worst no-dummy tgate_s2 / bound, >= 10)"
+    hold { check_separation $strongest $nodummy $lim_q }
     # The mimcap rows (the mimcap bench): the model's C at each cap corner,
-    # its spread, the plates as drawn and the limits.
+    # its spread, the plates as drawn and the limits; the model's C at every
+    # cap corner must lie inside the C row's printed limits.
     row mim_ca_ff_um2 [fmt [lmap k {low nom high} {expr {[num mim $k ca]*1e15}}] %.3f] "fF/um2 (sw_cap_mim_ca at cap low, nom, high)"
     row mim_dw_um     [fmt [lmap k {low nom high} {num mim $k dw}] %.3f] "um (sw_cap_mim_dw x 1e6 at cap low, nom, high)"
     foreach cell {mimcap_100f mimcap_400f} {
         set m [mimcap_limits $cell]
         set tag [string map {mimcap_ ""} $cell]
         dict with m {}
+        set lo [fflim $c_min min 1]; set hi [fflim $c_max max 1]
         row cmodel_${tag}_ff [fmt [list [expr {$c_lo*1e15}] [expr {$c_nom*1e15}] [expr {$c_hi*1e15}]] %.2f] "fF (ca (w + dw)(l + dw), cap low, nom, high)"
         row spread_${tag}_pct [fmt [list [expr {100*($c_lo/$c_nom - 1)}] [expr {100*($c_hi/$c_nom - 1)}]] %+.1f] "% (cap low, high against nom)"
         row plates_${tag}_um [fmt [list $a3 $p3 $a4 $p4] %.2f] "um2 um um2 um (met3 area, perimeter; met4 area, perimeter)"
         row cwire_${tag}_ff [format %.2f [expr {$c_wire*1e15}]] "fF (met4 over met3, overlap + full edge term: bound on the extraction's top-bot wiring)"
-        row limit_c_${tag}_ff "[fflim $c_min min 1] [fflim $c_max max 1]" "fF (min c_lo (1 - [num cond c_lo_margin]), max c_hi + cwire)"
+        row limit_c_${tag}_ff "$lo $hi" "fF (min c_lo (1 - [num cond c_lo_margin]), max c_hi + cwire)"
         row limit_cbot_${tag}_ff "[fflim $cbot_min min 2] [fflim $cbot_max max 2]" "fF (met3 to substrate: min area term, max area + full perimeter term)"
         row limit_ctop_${tag}_ff "0.00 [fflim $ctop_max max 2]" "fF (met4 to substrate: area shielded by met3, max full edge term)"
+        foreach k {low nom high} {
+            hold { check_range "$cell model C at cap $k" [expr {[cmim $cell $k]*1e15}] $lo $hi fF }
+        }
     }
     puts [join $::table \n]
+    if {[llength $::fails]} { error [join $::fails "\nsizing.tcl: "] }
 }
 
 # tests/sizing.test sources the procs with ::sizing_as_library set.

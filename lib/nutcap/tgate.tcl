@@ -2,7 +2,7 @@
 #
 # The switch passes a (input side) to b (held side) while phi is high.  Its
 # channel charge splits between a and b when it opens ("Sample and Hold
-# Amplifiers for Pipelined A/D Converters", section 2.2, Eq. 3 to 5); a dummy of
+# Amplifiers for Pipelined A/D Converters", section 2.3, Eq. 3 to 5); a dummy of
 # half its width, source and drain on b and driven by the opposite phase, takes
 # back the half that reaches b.  nfet dummy gate on phib, pfet dummy gate on phi.
 #

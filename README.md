@@ -17,6 +17,11 @@ for the front stage of a pipelined ADC, signed off over tt, ss and ff at -40,
 
 `.ci/run` installs what these use and runs `make test`.
 
+    make mutants  # plants each mistake of tests/mutants/ in a copy; tests/all.tcl must fail on each
+
+A mistake the tests let through (a survivor) stands in `signoff/pending` as
+`nutcap:mutant:NAME`.
+
 ## What the project needs
 
 - The SKY130 kit at `$PDK_ROOT/sky130A` (default `/opt/pdk`).
@@ -52,12 +57,17 @@ for the front stage of a pipelined ADC, signed off over tt, ss and ff at -40,
 | `nutcap::mimcap` | w, l | one cap_mim_m3_1, bottom on met3, top on met4 |
 
 Each proc paints into Magic's edit cell and returns a dict of its pins
-(net -> layer and box, in um) and its bounding box.
+(net -> layer and box, in um) and its bounding box. Every box lies on the
+5 nm grid: it is placed by its start edge or by its centre on the grid
+(`nutcap::mid`, `nutcap::span`) and then given its full rule width, and
+`nutcap::paint` refuses an edge off the grid instead of rounding it. An
+argument off the grid (a width of 1.0025 um) is refused with a message.
 
 ## Cells signed off now
 
 `signoff/primitives.toml`: `tgate_min` (0.42/0.42 um, 2 fingers),
-`tgate_s2` (2.5/5 um, 4 fingers), `mimcap_100f` (6.9 x 6.9 um) and
+`tgate_s2` (2.5/5 um, 4 fingers), `tgate_l515` (tgate_s2 at L = 0.515 um,
+gate centres off the grid; DRC, LVS and PEX only), `mimcap_100f` (6.9 x 6.9 um) and
 `mimcap_400f` (14 x 14 um), with the tgate bench (Ron over 0.65 to 2.65 V,
 charge left on 0.4 pF, tracking) and the mimcap bench (C and plate
 parasitics), at tt, ss and ff, each at -40, 27 and 125 C. Its limits come from

@@ -14,9 +14,10 @@ The limit stays as set. The plan asks for half-size dummies on every switch
 
 - Attempt 1, extracted: `signoff run signoff/primitives.toml` (the layout with
   the a/b met3 straps off the gate bars); figures from its spec table.
-- Everything else: schematic-level ngspice 45 decks, made in scratch (/tmp,
-  not kept in the tree), one per variant and corner-temperature, 9 for each
-  variant: tt, ss, ff at -40, 27, 125 C. Each deck is
+- Everything else: schematic-level ngspice 45 decks, one per variant and
+  corner-temperature, 9 for each variant: tt, ss, ff at -40, 27, 125 C,
+  written and run by `tclsh analysis/qinj_attempts.tcl VARIANT ...` into
+  build/attempts/VARIANT/CORNER_TEMP/, at most 2 runs at once. Each deck is
 
   ```
   * title
@@ -34,11 +35,20 @@ The limit stays as set. The plan asks for half-size dummies on every switch
   `set numdgt=10`, `set ngbehavior=hsa`). The .lib sections load the same FET
   parameter files as signoff's corner headers; signoff's res/cap high/low
   reach no device of this bench (its capacitors are ideal). The setup gives
-  attempt 1's schematic figures (-0.7352 fC to +0.8408 fC, Ron 889.1 ohm) and,
-  with the extracted tgate_s2 from signoff's run in place of the schematic
-  cell, signoff's extracted figures (-0.8952 fC to +0.6666 fC, Ron 867.8 ohm),
-  each to the printed digit.
-- The figure is printed to 0.0004 fC (the bench measures C x dV); the bench
+  attempt 1's schematic figures (-0.7352 fC to +0.8408 fC, Ron 889.1 ohm;
+  variant a1) and, with the extracted tgate_s2 from signoff's run in place of
+  the schematic cell, signoff's extracted figures (-0.8952 fC to +0.6666 fC,
+  Ron 867.8 ohm; variant x0, all 45 Ron and 45 qinj figures of signoff's
+  table), each to the printed digit.
+- The script re-runs the variants below (a1, a2, a3m, a3w, x0, x1), attempt
+  2's width search (`width`, 11 runs) and attempt 3's ratio table (`grid`,
+  10 pairs, 90 runs, 6.4 core-minutes measured); a variant is 9 runs, about
+  0.6 core-minutes. The 42-pair grid is not in the script: 378 runs, about
+  27 core-minutes. Nor are the runs of "Beyond the three" and "Analysis":
+  their decks were not kept.
+- The figure is 0.4 pF x dV with each voltage as `meas` gives it, to 7
+  significant digits: a step of 0.00004 fC at 0.65 V and of 0.0004 fC at
+  1.15 V to 2.65 V (read from the runs' logs); the bench
   gives the solver's error as under 0.002 fC (reltol 1e-5).
 - Nothing here was run with mismatch samples.
 
@@ -59,21 +69,23 @@ ratio r = (dummy width)/(switch width): a model study, not a drawable cell.
 
 | # | What was changed | Run | Ron worst (limit 1085 ohm) | qinj range | Worst, where | Met |
 |---|---|---|---|---|---|---|
-| 1 | nothing: wn 2.5 um, wp 5 um, 4 fingers, half-size dummies | schematic, variant a1, 9 corner-temperatures | 889.1 ohm, ss 125 C, 2.15 V | -0.7352 to +0.8408 fC | +0.8408 fC, ff -40 C, 0.65 V | no (4.2 x) |
-| 1 | same, extracted layout | `signoff run signoff/primitives.toml` | 867.84 ohm, ss 125 C | -0.8952 to +0.6666 fC | -0.8952 fC, ff -40 C, 2.65 V | no (4.5 x) |
-| 2 | switch scaled to the Ron margin: wn 2.06 um, wp 4.12 um, 4 fingers, half-size dummies of the same widths | schematic, variant a2, 9 corner-temperatures | 1084.2 ohm, ss 125 C, 2.15 V | -0.5160 to +0.5950 fC | +0.5950 fC, ff -40 C, 0.65 V | no (3.0 x) |
-| 3 | attempt 1's switch, dummies at the n and p ratios that minimise the worst case (a plan change) | schematic, variant a3m, 9 corner-temperatures | 889.2 ohm, ss 125 C, 2.15 V | -0.2692 to +0.2728 fC | +0.2728 fC, ff -40 C, 0.65 V | no (1.36 x) |
-| 3 | same ratios drawn as finger widths 2.355 um / 4.79 um, m = 2 | schematic, variant a3w | 889.2 ohm | -0.2868 to +0.2577 fC | -0.2868 fC, ss 125 C, 1.15 V | no |
-| 3 | extracted attempt-1 cell, its dummies scaled to 0.4735 / 0.4755 | extracted netlist of signoff's run, dummy m edited, variant x1 | 867.8 ohm | -0.2784 to +0.2800 fC | +0.2800 fC, ss 125 C, 2.15 V | no |
+| 1 | nothing: wn 2.5 um, wp 5 um, 4 fingers, half-size dummies | schematic, variant a1, 9 corner-temperatures; re-run by `tclsh analysis/qinj_attempts.tcl a1` | 889.1 ohm, ss 125 C, 2.15 V | -0.7352 to +0.8408 fC | +0.8408 fC, ff -40 C, 0.65 V | no (4.2 x) |
+| 1 | same, extracted layout | `signoff run signoff/primitives.toml`; its netlist re-run by `tclsh analysis/qinj_attempts.tcl x0` | 867.84 ohm, ss 125 C | -0.8952 to +0.6666 fC | -0.8952 fC, ff -40 C, 2.65 V | no (4.5 x) |
+| 2 | switch scaled to the Ron margin: wn 2.06 um, wp 4.12 um, 4 fingers, half-size dummies of the same widths | schematic, variant a2, 9 corner-temperatures; re-run by `tclsh analysis/qinj_attempts.tcl a2` | 1084.2 ohm, ss 125 C, 2.15 V | -0.5160 to +0.5950 fC | +0.5950 fC, ff -40 C, 0.65 V | no (3.0 x) |
+| 3 | attempt 1's switch, dummies at the n and p ratios that minimise the worst case (a plan change) | schematic, variant a3m, 9 corner-temperatures; re-run by `tclsh analysis/qinj_attempts.tcl a3m` | 889.2 ohm, ss 125 C, 2.15 V | -0.2692 to +0.2728 fC | +0.2728 fC, ff -40 C, 0.65 V | no (1.36 x) |
+| 3 | same ratios drawn as finger widths 2.355 um / 4.79 um, m = 2 | schematic, variant a3w; re-run by `tclsh analysis/qinj_attempts.tcl a3w` | 889.2 ohm | -0.2868 to +0.2577 fC | -0.2868 fC, ss 125 C, 1.15 V | no |
+| 3 | extracted attempt-1 cell, its dummies scaled to 0.4735 / 0.4755 | extracted netlist of signoff's run, dummy m edited, variant x1; re-run by `tclsh analysis/qinj_attempts.tcl x1` | 867.8 ohm | -0.2784 to +0.2800 fC | +0.2800 fC, ss 125 C, 2.15 V | no |
 
 Attempt 2, the width search at ss 125 C (schematic, half-size dummies, 4
 fingers, wp = 2 wn): wn 2.05 um gives 1089.7 ohm (fails the Ron row), 2.06 um
 1084.2 ohm, 2.10 um 1063.0 ohm (qinj -0.5348 to +0.6159 fC at the 9
-corner-temperatures). 2.06 um is the smallest on a 0.01 um step; it leaves
-0.8 ohm on the schematic. The track row prints 0 % at all 9 for wn 2.06 um.
+corner-temperatures); re-run by `tclsh analysis/qinj_attempts.tcl width`.
+2.06 um is the smallest on a 0.01 um step; it leaves 0.8 ohm on the
+schematic. The track row prints 0 % at all 9 for wn 2.06 um.
 
 Attempt 3, the ratio search (schematic, attempt 1's switch, worst |qinj| over
-the 5 levels and 9 corner-temperatures, each a run of 9 decks):
+the 5 levels and 9 corner-temperatures, each a run of 9 decks; re-run by
+`tclsh analysis/qinj_attempts.tcl grid`):
 
 | r_n | r_p | worst | where |
 |---|---|---|---|
@@ -86,7 +98,11 @@ the 5 levels and 9 corner-temperatures, each a run of 9 decks):
 | 0.475 | 0.475 | 0.514 fC | tt 125 C, 2.15 V |
 | 0.48 | 0.48 | 0.578 fC | ff -40 C, 0.65 V |
 | 0.50 | 0.50 | 0.841 fC | ff -40 C, 0.65 V |
-| 0.47125 | 0.47875 | 0.273 fC | ff -40 C, 0.65 V and ss 125 C, 1.15 V |
+| 0.47125 | 0.47875 | 0.273 fC | ff -40 C, 0.65 V |
+
+The last row named ss 125 C, 1.15 V as a second place of the worst; the
+re-run gives -0.2692 fC there (0.2692 fC, 0.0036 fC under the worst), so the
+worst is at ff -40 C, 0.65 V alone.
 
 A grid of 42 pairs (r_n 0.465 to 0.48, r_p 0.472 to 0.487) shows every one of
 the 45 figures linear in r_n and r_p to within 0.0004 fC; the worst |qinj| is

@@ -11,7 +11,9 @@ sides, off the gate bars (lib/nutcap/tgate.tcl).
 | run | Ron worst | qinj range | worst, where | met |
 |---|---|---|---|---|
 | `signoff run signoff/primitives.toml` (extracted) | 867.84 ohm, ss 125 C | -0.8952 to +0.6666 fC | -0.8952 fC, ff -40 C, 2.65 V | no, 4.5 x |
-| schematic decks, 9 corner-temperatures (method in doc/tgate_qinj.md) | 889.1 ohm, ss 125 C, 2.15 V | -0.7352 to +0.8408 fC | +0.8408 fC, ff -40 C, 0.65 V | no, 4.2 x |
+| schematic decks, 9 corner-temperatures (method in doc/tgate_qinj.md), `tclsh analysis/qinj_attempts.tcl a1` | 889.1 ohm, ss 125 C, 2.15 V | -0.7352 to +0.8408 fC | +0.8408 fC, ff -40 C, 0.65 V | no, 4.2 x |
 
-Before the straps were moved off the gate bars the extracted worst was
--1.062 fC (same command, the commit before).
+Both rows re-run the same to the printed digit;
+`tclsh analysis/qinj_attempts.tcl x0` re-runs the extracted row from
+signoff's extracted netlist. Before the straps were moved off the gate bars the
+extracted worst was -1.062 fC (same command, the commit before).
