@@ -68,7 +68,9 @@ build/layout/%.gds: layout/%.tcl $(LIB)
 	  { tail -n 5 build/layout/$*.log; exit 1; }
 	test -s $@
 
-# ---- test: own tests, then every sign-off configuration ----
+# ---- test: own tests, the planted mistakes, then every sign-off configuration ----
+# `make mutants` runs the suite once a mutant: 21 of them took 2.8 core-minutes
+# (doc/budget.md), inside the 3 core-minutes set for it, so `make test` runs it.
 # signoff's last line is the verdict: SIGNOFF PASS is signed off; OPEN means
 # all that failed stands in signoff/pending; FAIL or ERROR fails the target.
 CONFIGS = primitives sha
@@ -87,6 +89,7 @@ signoff: views layout
 test: views layout
 	@status=0; \
 	$(MAKE) --no-print-directory tests || status=1; \
+	$(MAKE) --no-print-directory mutants || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "---- signoff/pending (open items) ----"; \
 	grep -Ev '^[[:space:]]*(#|$$)' signoff/pending; \

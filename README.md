@@ -13,7 +13,7 @@ for the front stage of a pipelined ADC, signed off over tt, ss and ff at -40,
 ## Two commands, on a fresh machine
 
     make          # builds every view: netlists from xschem, layouts from Magic
-    make test     # runs tests/all.tcl and every sign-off configuration, then prints signoff/pending
+    make test     # runs tests/all.tcl, make mutants and every sign-off configuration, then prints signoff/pending
 
 `.ci/run` installs what these use and runs `make test`.
 

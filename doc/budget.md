@@ -3,31 +3,39 @@
 Architecture, section 5 (and design review R13): each bench's cost is
 budgeted from its device count and time points, and the measured cost goes
 here with the command that measured it. Times are wall and core seconds
-(user + system) from `/usr/bin/time -f %e,%U,%S`, on the 8-core machine of
-the session that wrote this file, at the commit that added it, with other
-simulations running beside them (so the core time is the figure to use).
+(user + system) from `/usr/bin/time -f %e,%U,%S`, measured on an 8-core
+machine at commit 324b873 plus the working changes that added this table
+(the Makefile's `make test` step with `make mutants`, and `.ci/run`'s patch
+and tar), each command alone unless the row says otherwise.
 
 | step | command | wall s | core s | size |
 |---|---|---|---|---|
-| netlists (4 cells, 2 benches) | `make views` | 0.35 | 0.34 | xschem batch, 6 runs |
-| layouts (4 cells) | `make layout` | 1.72 | 1.72 | Magic, 4 runs |
-| own tests | `tclsh tests/all.tcl` (49 tests) | 6.88 | 6.88 | 3 ideal-element decks, 1 Magic run, sizing.tcl 8 times, 1 ngspice Ron run with the kit's models (about 4 s of model loading) |
-| DRC, 4 cells | `signoff run signoff/primitives.toml --only drc` | 5.64 | 7.23 | KLayout deck and Magic full rules |
-| LVS, 4 cells | `signoff run signoff/primitives.toml --only lvs` | 1.35 | 3.65 | Magic extraction, netgen |
-| PEX, 4 cells | `signoff run signoff/primitives.toml --only pex` | 1.33 | 3.46 | Magic, parasitics "c" |
-| bench tgate, 9 corner-temperatures | `signoff sim signoff/primitives.toml tgate` | 5.14 | 19.06 | 8 tgate instances (32 devices on the schematic), 5 DC points and about 2 050 transient points a run (10 ps step to 20 ns), about 2.1 core s a run |
-| bench mimcap, 9 corner-temperatures | `signoff sim signoff/primitives.toml mimcap` | 2.03 | 4.52 | 4 MIM instances, 1 operating point and 1 AC point a run, about 0.5 core s a run |
-| all of primitives.toml | `signoff run signoff/primitives.toml` | 6.47 | 27.63 | the above together |
-| all of sha.toml | `signoff run signoff/sha.toml` | 1.05 | 1.81 | no bench written yet: only the lock check and the row listing run |
-| the whole CI step from a clean build | `make test` (after `rm -rf build`) | 16.93 | 41.82 | everything above |
+| netlists (5 cells, 2 benches) | `make views` | 0.31 | 0.30 | xschem batch, 7 runs |
+| layouts (5 cells) | `make layout` | 1.42 | 1.42 | Magic, 5 runs |
+| own tests | `tclsh tests/all.tcl` (109 tests) | 6.74 | 6.74 | 6 ideal-element decks, 2 kit-model decks (tests/sizing/switch.spice, about 4 s of model loading; the kT/C deck loads no models), 3 Magic runs (the mosrow with dummies; the 0.515 um tgate built and DRC-checked, then its GDS extracted), sizing.tcl 7 times |
+| planted mistakes, 21 | `make mutants` (JOBS=2) | 88.80 | 169.97 | the suite once a mutant in its own copy, about 8.1 core s each |
+| all of primitives.toml | `signoff run signoff/primitives.toml` | 4.23 | 24.10 | DRC, LVS, PEX of 5 cells, benches tgate and mimcap at 9 corner-temperatures |
+| all of sha.toml | `signoff run signoff/sha.toml` | 0.52 | 1.28 | no bench written yet: only the lock check and the row listing run |
+| the whole CI step from a clean build | `make test` (after `rm -rf build`) | 97.36 | 188.48 | everything above |
 
-Against the plan's targets (section 5): DRC, LVS and PEX of these 4 cells
-take about 14 core s of the 15 core-minute target for about 14 cells;
-the primitive benches take about 24 core s of their 10 core-minute target.
-A `.ci/run` on a clean clone took 10.2 s wall (28.9 + 2.9 core s).
+`make mutants` stays inside the 3 core-minutes set for it in `make test`;
+each new mutant adds about 8 core s, and each second added to the suite adds
+21 core s: past 3 core-minutes `make test` must stop running it and CI must
+say that it was not run.
+
+On demand only, not in CI (the out-of-reach study of tgate_s2_qinj,
+`tclsh analysis/qinj_attempts.tcl MODE`, two ngspice runs at once, measured
+by its own runs): a1 19.7 s wall, 36.0 core s; a2 18.6, 33.8; a3m 20.6, 37.6;
+a3w 20.2, 36.9; x1 25.5, 46.7 (each 9 runs); width 29.2, 45.6 (11 runs); grid
+208.9, 382.1 (90 runs, 6.4 core-minutes).
+
+Against the plan's targets (section 5): DRC, LVS and PEX of these 5 cells
+and the two primitive benches take about 24 core s of their 15 + 10
+core-minute targets.
 
 Calibration: the tgate bench's transient is about 5.8 us of analysis per
-device per time point (0.38 s for about 32 devices and 2 050 points), close
-to the design review's 4.8 us; loading the kit's models is what dominates a
-standalone run (about 4 s with `.lib sky130.lib.spice`), while signoff's own
-runs load them in well under a second.
+device per time point (0.38 s for about 32 devices and 2 050 points, measured
+at commit b8db563), close to the design review's 4.8 us; loading the kit's
+models is what dominates a standalone run (about 4 s with
+`.lib sky130.lib.spice`), while signoff's own runs load them in well under a
+second.
