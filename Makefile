@@ -12,9 +12,9 @@ CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_100f mimcap_400f
 # Benches written from xschem/bench/BENCH.sch.
 BENCHES = tgate mimcap
 
-.PHONY: all views netlist layout test tests signoff mutants clean
+.PHONY: all views netlist layout devices sizing test tests signoff mutants clean
 
-all: netlist layout
+all: netlist layout sizing
 
 # ---- netlist: xschem writes the cells' netlists and the benches' decks ----
 # Batch xschem with the kit's xschemrc.  The cells' symbols are found through
@@ -39,7 +39,7 @@ endef
 # xschem writes into build/ (`make views`, which `make test` runs);
 # `make netlist` then copies into netlist/ and benches/, the committed views.
 # signoff's rebuilt check holds the committed ones equal to the fresh ones.
-views:
+views: build/doc/sizing.md
 	mkdir -p $$HOME/.xschem build/netlist build/benches
 	@set -e; for c in $(CELLS); do \
 	$(call xschem_netlist,xschem/$$c.sch,build/netlist,$$c,; set top_is_subckt 1); \
@@ -53,6 +53,36 @@ netlist: views
 	mkdir -p netlist benches
 	cp $(CELLS:%=build/netlist/%.spice) netlist/
 	cp $(BENCHES:%=build/benches/%.spice) benches/
+
+# ---- devices: the gm/Id table of the 5 V devices (analysis/devices.tcl) ----
+# One ngspice run a corner-temperature (the kit's own sections), two at once;
+# analysis/devices_post.tcl writes the table (generated, committed).  About
+# 25 s wall, 42 core s on 8 cores; not part of `make test`: tests/devices.test
+# holds two points of the committed table against ngspice.
+DEVRUNS = $(foreach c,tt ss ff,$(foreach t,-40 27 125,$(c)_$(t)))
+
+devices:
+	@mkdir -p build/devices
+	@$(MAKE) --no-print-directory -j 2 $(DEVRUNS:%=build/devices/%.log)
+	tclsh analysis/devices_post.tcl
+
+build/devices/%.log: analysis/devices.spice
+	@printf '* devices at %s %s C (make devices)\n.lib $(PDK_ROOT)/$(PDK)/libs.tech/combined/sky130.lib.spice %s\n.temp %s\n.include analysis/devices.spice\n.end\n' \
+	  $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) $(word 1,$(subst _, ,$*)) $(word 2,$(subst _, ,$*)) > build/devices/$*.spice
+	@rm -f build/devices/$*.txt
+	ngspice -D data=build/devices/$*.txt -b build/devices/$*.spice > $@ 2>&1 || { tail -n 5 $@; rm -f $@; exit 1; }
+
+# ---- sizing: the hand analysis writes doc/sizing.md (generated, committed) ----
+# build/doc/sizing.md is the fresh one (`make views`); signoff's rebuilt check
+# in signoff/sha.toml holds doc/sizing.md equal to it.
+ANALYSIS = analysis/sizing.tcl analysis/sha.tcl analysis/devices.tcl analysis/devdata.tcl
+
+build/doc/sizing.md: $(ANALYSIS)
+	mkdir -p build/doc
+	tclsh analysis/sizing.tcl --md $@ > build/doc/sizing.txt
+
+sizing: build/doc/sizing.md
+	cp build/doc/sizing.md doc/sizing.md
 
 # ---- layout: layout/CELL.tcl (Magic, the Nutcap library) writes build/layout/CELL.mag and .gds ----
 # Magic exits 0 whatever a sourced script did, so the script runs inside a

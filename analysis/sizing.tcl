@@ -589,13 +589,81 @@ proc main {} {
             hold { check_range "$cell model C at cap $k" [expr {[cmim $cell $k]*1e15}] $lo $hi fF }
         }
     }
+    # The SHA (analysis/sha.tcl): the joint sizing at ss 125 C.  Its rows'
+    # verdicts are predictions against the locked table: a row that does not
+    # close is printed so and stands in signoff/pending; the script's own
+    # checks below hold the design to the limits it derives.
+    set d [sha_solve]
+    foreach x [sha_rows $d] { row {*}$x }
+    foreach v [sha_verdicts $d] {
+        lassign $v name fig lim unit ok where
+        row sha_row_$name $fig "$unit (limit $lim: [expr {$ok ? {closes} : {DOES NOT CLOSE}}]; $where)"
+    }
+    set ss [dict get $d ss]
+    hold { check_max "SHA noise (worse 125 C corner)" [expr {[dict get $d noise_max]*1e6}] [expr {(1 - [sv share noise_margin])*[sv cond noise_max]*1e6}] uV }
+    hold { check_max "SHA power" [expr {[dict get $d power total]*1e3}] [expr {[sv cond power_max]*1e3}] mW }
+    hold { check_range "op-amp phase margin" [dict get $ss pm] [sv share pm_min] 90 deg }
+    hold { check_range "op-amp DC gain at the worse swing edge" [expr {20*log10([dict get $ss a_min])}] [expr {20*log10(1.0/([sv share finite_gain]*[dict get $ss beta]))}] 200 dB }
+    foreach t {n p} g [list [sv opamp gmid_src] [sv opamp gmid_casc]] {
+        foreach corner {ss,125 tt,27 ff,125} {
+            hold { check_max "Vdsat of the $t source at |Vds| 0.325 V, $corner" [devdata $corner $t [sv opamp l_out] 0.325 $g vdsat] 0.325 V }
+        }
+    }
+    set ::sha_design $d
     puts [join $::table \n]
     if {[llength $::fails]} { error [join $::fails "\nsizing.tcl: "] }
 }
 
+# doc/sizing.md (sha_markdown) with the exploration; the inputs must be its
+# pick, or the file is not written.
+proc write_md {path} {
+    set rows [sha_explore]
+    set pick [sha_pick $rows]
+    set want [lrange $pick 0 4]
+    set have [list [sv opamp gmid_in] [sv opamp gmid_src] [sv opamp gmid_casc] [sv opamp l_out] [sv opamp boost]]
+    foreach a $want b $have {
+        if {$a != $b} { error "the op-amp inputs (gmid_in gmid_src gmid_casc l_out boost = $have) are not the exploration's pick ($want)" }
+    }
+    set d $::sha_design
+    set text [sha_markdown $d [sha_rows $d] [sha_verdicts $d]]
+    append text \n\n "## Exploration" \n\n
+    append text "Every combination of the op-amp's choices, solved as above (least C for the noise, least current for the settling, or the current at the power row). The pick: least settling residual among those whose DC gain at the worse swing edge meets its share. The ten of least residual, and the pick:" \n\n
+    append text "| gm/Id in | gm/Id src | gm/Id casc | L out um | boost | C pF | I_T uA | residual % | t to 0.05 % ns | A edge dB | A needed dB | noise uV | power mW |" \n
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|" \n
+    set sorted [lsort -real -index 7 $rows]
+    foreach r [concat [lrange $sorted 0 9] [list $pick]] {
+        lassign $r gi gs gc lo bo c it res ts a need nz pw
+        append text "| $gi | $gs | $gc | $lo | $bo | [format %.2f [expr {$c*1e12}]] | [format %.0f [expr {$it*1e6}]] | [format %.3f [expr {100*$res}]] | [format %.2f [expr {$ts*1e9}]] | [format %.1f $a] | [format %.1f $need] | [format %.1f [expr {$nz*1e6}]] | [format %.3f [expr {$pw*1e3}]] |" \n
+    }
+    file mkdir [file dirname $path]
+    set f [open $path w]; puts -nonewline $f $text; close $f
+}
+
+# The SHA's sizing and the device data it reads, from the project's root.
+foreach f {analysis/devdata.tcl analysis/devices.tcl analysis/sha.tcl} {
+    if {![file exists $f]} {
+        puts stderr "sizing.tcl: $f is missing (run from the project's root)"
+        exit 1
+    }
+    source $f
+}
+
 # tests/sizing.test sources the procs with ::sizing_as_library set.
+#   tclsh analysis/sizing.tcl               the table
+#   tclsh analysis/sizing.tcl --md FILE     the table, and FILE (doc/sizing.md)
 if {![info exists ::sizing_as_library]} {
+    set md ""
+    if {[llength $argv] == 2 && [lindex $argv 0] eq "--md"} {
+        set md [lindex $argv 1]
+    } elseif {[llength $argv] != 0} {
+        puts stderr "sizing.tcl: usage: tclsh analysis/sizing.tcl ?--md FILE?"
+        exit 1
+    }
     if {[catch {main} msg]} {
+        puts stderr "sizing.tcl: $msg"
+        exit 1
+    }
+    if {$md ne "" && [catch {write_md $md} msg]} {
         puts stderr "sizing.tcl: $msg"
         exit 1
     }

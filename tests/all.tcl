@@ -1,24 +1,66 @@
 # Nutcap tests (tcltest).  Run from the project's root:  tclsh tests/all.tcl
 # Sources every tests/*.test in this interpreter and ends with the line
 # 'N passed, N failed'; exits 1 if any test failed or was skipped.
+#
+# Listed misses (Nutcap architecture, "What counts": a test case that fails
+# stays in, as a listed miss that does not fail CI): a test whose name NAME
+# stands in signoff/pending as `nutcap:miss:NAME` still runs; if it fails it
+# is counted and printed as a listed miss, not as a failure; if it passes,
+# or never runs, the run fails (its row must go).
 package require tcltest 2
 namespace import ::tcltest::*
-configure -verbose {body error} -testdir [file dirname [file normalize [info script]]]
-set ::nutcap_root [file dirname [configure -testdir]]
+set ::nutcap_root [file dirname [file dirname [file normalize [info script]]]]
 cd $::nutcap_root
+file mkdir build/tests
+set outfile [file join $::nutcap_root build/tests/all.out]
+file delete $outfile
+configure -verbose {body error pass} -testdir [file join $::nutcap_root tests] -outfile $outfile
+
+set listed {}
+set f [open signoff/pending]
+foreach line [split [read $f] \n] {
+    if {[regexp {^nutcap:miss:(\S+)} $line -> name]} { lappend listed $name }
+}
+close $f
 
 foreach f [lsort [glob -directory [configure -testdir] *.test]] {
     source $f
 }
+set total $::tcltest::numTests(Total)
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
 set skipped $::tcltest::numTests(Skipped)
-puts "tests: $::tcltest::numTests(Total) run"
+set skipwhy [array names ::tcltest::skippedBecause]
+cleanupTests
+
+# What tcltest wrote: every line but the PASSED ones goes to the terminal;
+# the names of the tests that passed and failed are read back from it.
+set f [open $outfile]; set out [read $f]; close $f
+set ran {}; set fails {}
+foreach line [split $out \n] {
+    if {[regexp {^\+\+\+\+ (\S+) PASSED$} $line -> name]} { lappend ran $name; continue }
+    if {[regexp {^==== (\S+) FAILED$} $line -> name]} { lappend ran $name; lappend fails $name }
+    puts $line
+}
+puts "tests: $total run"
+set misses 0
+foreach name $listed {
+    if {$name in $fails} {
+        puts "listed miss: $name (signoff/pending nutcap:miss:$name)"
+        incr misses; incr failed -1
+    } elseif {$name in $ran} {
+        puts "listed as a miss but passes: $name; remove nutcap:miss:$name from signoff/pending"
+        incr failed
+    } else {
+        puts "listed as a miss but never ran: $name (signoff/pending nutcap:miss:$name)"
+        incr failed
+    }
+}
 # No test is meant to be skipped: a skipped test could not run, and that fails.
 if {$skipped > 0} {
-    puts "skipped: $skipped ([join [array names ::tcltest::skippedBecause] {, }]); a test that cannot run is a failure"
+    puts "skipped: $skipped ([join $skipwhy {, }]); a test that cannot run is a failure"
     incr failed $skipped
 }
-cleanupTests
+if {$misses > 0} { puts "$misses listed misses (not counted as failures)" }
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,7 +1,7 @@
 * switch: the switch figures of analysis/sizing.tcl from ngspice, one deck
 * (tests/sizing.test reads every 'switch.NAME = value' line).  tt, 27 C, the
-* kit's models, the cells' schematic netlists; one run, as the models take
-* about 4 s to load.
+* kit's models (tests/kit.lib: the fet and MIM files of the kit's section
+* tt), the cells' schematic netlists; one run.
 *   dc:   Ron = 1 mV / |I| of tgate_s2 and tgate_min, gates fully on, at the
 *         hand's five levels 0.65 V to 2.65 V, and the threshold each switch
 *         device has there (BSIM4 vth, Vds = 1 mV).
@@ -12,7 +12,7 @@
 *         3.3 V to 0, p rises 0 to 3.3 V), at each level: the charge left on
 *         b, C (V(b) at 3 ns - V(b) at 0.95 ns), and the charge into the
 *         source, the integral of its current over the same window.
-.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib ../kit.lib tt
 .include netlist/tgate_s2.spice
 .include netlist/tgate_min.spice
 .temp 27
