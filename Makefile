@@ -99,7 +99,7 @@ build/layout/%.gds: layout/%.tcl $(LIB)
 	test -s $@
 
 # ---- test: own tests, the planted mistakes, then every sign-off configuration ----
-# `make mutants` runs the suite once a mutant: 21 of them took 2.8 core-minutes
+# `make mutants` runs the suite once a mutant: 29 of them took 2.8 core-minutes
 # (doc/budget.md), inside the 3 core-minutes set for it, so `make test` runs it.
 # signoff's last line is the verdict: SIGNOFF PASS is signed off; OPEN means
 # all that failed stands in signoff/pending; FAIL or ERROR fails the target.
@@ -132,17 +132,19 @@ test: views layout
 # nutcap:mutant:NAME with its reason, never deleted.  The target fails on a
 # patch that does not apply, a survivor not listed, a listed row whose
 # mistake is now caught (remove the row), or no mutant at all.
-MUTANTS ?= $(sort $(wildcard tests/mutants/*.patch))
+MUTANTS ?= tests/mutants/*.patch
 JOBS    ?= 2
+# The patches, globs expanded (MUTANTS="tests/mutants/sha_*.patch" runs some).
+MUTANT_FILES = $(sort $(wildcard $(MUTANTS)))
 
 mutants:
 	@mkdir -p build/mutants
-	@test -n "$(MUTANTS)" || { echo "mutants: no tests/mutants/*.patch"; exit 1; }
-	@printf '%s\n' $(MUTANTS) | xargs -P $(JOBS) -n 1 bash tests/mutants/run.sh \
+	@test -n "$(MUTANT_FILES)" || { echo "mutants: no tests/mutants/*.patch"; exit 1; }
+	@printf '%s\n' $(MUTANT_FILES) | xargs -P $(JOBS) -n 1 bash tests/mutants/run.sh \
 	  > build/mutants/summary.txt; rc=$$?; \
 	sort build/mutants/summary.txt; status=0; \
 	[ $$rc -eq 0 ] || status=1; \
-	for m in $(MUTANTS); do \
+	for m in $(MUTANT_FILES); do \
 	  n=$$(basename $$m .patch); \
 	  line=$$(grep "^mutant $$n: " build/mutants/summary.txt); \
 	  listed=$$(grep -Ec "^nutcap:mutant:$$n([[:space:]]|$$)" signoff/pending); \
@@ -152,7 +154,7 @@ mutants:
 	    *) echo "mutants: $$n gave no verdict"; status=1 ;; \
 	  esac; \
 	done; \
-	echo "mutants: $$(grep -c ': caught' build/mutants/summary.txt) caught, $$(grep -c ': survived' build/mutants/summary.txt) survived, of $(words $(MUTANTS))"; \
+	echo "mutants: $$(grep -c ': caught' build/mutants/summary.txt) caught, $$(grep -c ': survived' build/mutants/summary.txt) survived, of $(words $(MUTANT_FILES))"; \
 	exit $$status
 
 clean:

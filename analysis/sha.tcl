@@ -96,8 +96,10 @@ dict set sha search {c_lo 0.4e-12 c_hi 2.0e-12 c_step 0.05e-12
 # capacitor's C = sw_mm_cmim / sqrt(area in um2), sw_mm_cmim = 4.7e-3
 # ($PDK_ROOT/sky130A/libs.tech/combined/continuous/models_global.spice and
 # models_capacitors.spice: carea = ca wc lc (1 + AGAUSS(0,1) sw_mm_cmim /
-# sqrt(wc lc mult))); ca = 2 fF/um2 nominal.
-dict set sha mim {nom 1.0 low 0.883 high 1.120 mm 4.7e-3 ca 2.0e-3 samples 40 nsigma 2.5 avt_n 0.010}
+# sqrt(wc lc mult))); ca = 2 fF/um2 nominal.  avt_n: the n device's threshold
+# mismatch, 8.2 mV um over sqrt(W L) (the kit's mismatch term, read with
+# the device table: analysis/devices.tcl's comment block).
+dict set sha mim {nom 1.0 low 0.883 high 1.120 mm 4.7e-3 ca 2.0e-3 samples 40 nsigma 2.5 avt_n 8.2e-3}
 
 # Switches.  Ron x W of the tgate (n finger width W, p 2 W, half-size
 # dummies), worst level and at vcm, from signoff's extracted tgate_s2
@@ -222,6 +224,8 @@ proc opamp {it corner} {
 proc settle_time {dv sr tau eps} {
     set vlin [expr {$sr*$tau}]
     if {$dv <= $vlin} { return [expr {$tau*log(1.0/$eps)}] }
+    # Reached while still slewing: the error falls at sr until eps dv.
+    if {$eps*$dv >= $vlin} { return [expr {(1.0 - $eps)*$dv/$sr}] }
     return [expr {($dv - $vlin)/$sr + $tau*log($vlin/($eps*$dv))}]
 }
 
@@ -415,15 +419,18 @@ proc gain_mismatch {c} {
 }
 
 # Pedestal (differential, input-referred, V) from S1: its channel charge
-# Cox W L Vov, half to the top plate, is common mode; the two sides differ
-# by their threshold mismatch, sigma_vt / Vov of it: at nsigma over the 40
-# samples, (Q/2) (nsigma sigma_vt/Vov) / Cs.  sigma_vt = avt / sqrt(W L),
-# avt_n (V um) of the n device from the kit's mismatch model.
+# Cox W L Vov (L of the switch, tgate_s2's), half to the top plate, is
+# common mode; the two sides differ by their threshold mismatch, sigma_dvt /
+# Vov of it: at nsigma over the 40 samples, (Q/2) (nsigma sigma_dvt/Vov) /
+# Cs, sigma_dvt = sqrt(2) avt_n / sqrt(W L), avt_n (V um) the kit's
+# mismatch term of one n device.
 proc pedestal_s1 {wn c} {
     set d [device tgate_s2 n]
+    set l [dict get $d l]
     lassign [bias $d 1.65] vov
-    set q [expr {[dict get $d cox]*$wn*1e-6*[sv opamp l_in]*1e-6*$vov}]
-    set svt [expr {[sv mim avt_n]/sqrt($wn*[sv opamp l_in])}]
+    set q [expr {[dict get $d cox]*$wn*1e-6*$l*1e-6*$vov}]
+    # avt_n is per device: the two sides' S1 differ by sqrt(2) of it.
+    set svt [expr {sqrt(2.0)*[sv mim avt_n]/sqrt($wn*$l)}]
     return [expr {0.5*$q*[sv mim nsigma]*$svt/$vov/(2*$c)}]
 }
 
@@ -523,7 +530,6 @@ proc sha_verdicts {d} {
 # limits the op-amp, switch and clock rows take.
 proc sha_rows {d} {
     set ss [dict get $d ss]; set tt [dict get $d tt]; set ff [dict get $d ff]
-    set f1 {x} ; # placeholder so that format lists read alike
     set r {}
     lappend r [list sha_t_hold_ns [format %.2f [expr {[t_hold]*1e9}]] "ns (T/2 - t12 - gap - skew - edge at ss)"]
     lappend r [list sha_t_sample_ns [format %.2f [expr {[t_sample]*1e9}]] "ns (T/2 - gap - skew - edge at ss)"]

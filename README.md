@@ -42,9 +42,9 @@ A mistake the tests let through (a survivor) stands in `signoff/pending` as
 | `layout/` | one Magic build script a cell, writing `build/layout/CELL.mag` and `.gds` |
 | `xschem/`, `xschem/bench/` | schematics and symbols; testbenches |
 | `netlist/`, `benches/` | netlists and decks written by `make netlist` (generated, committed) |
-| `analysis/` | hand analysis (`tclsh analysis/sizing.tcl`) |
+| `analysis/` | hand analysis (`tclsh analysis/sizing.tcl`; the SHA's sizing in `sha.tcl`, written to `doc/sizing.md` by `make sizing`); the gm/Id table of the 5 V devices (`devices.tcl`, written by `make devices` with ngspice) |
 | `signoff/` | sign-off configurations, the locked table, `pending` |
-| `tests/` | tcltest suite, `tclsh tests/all.tcl` |
+| `tests/` | tcltest suite, `tclsh tests/all.tcl` (its decks load the kit's fet and MIM models through `tests/kit.lib`); planted mistakes in `tests/mutants/` |
 | `doc/` | run budget, review table, injection attempts, the second review's cases |
 
 ## Library
@@ -75,3 +75,15 @@ parasitics), at tt, ss and ff, each at -40, 27 and 125 C. Its limits come from
 unmet and recorded as out of reach (doc/tgate_qinj.md), so the run ends
 SIGNOFF OPEN. `signoff/sha.toml` prints every row of the table; nothing of
 the SHA is built yet, and each row is open in `signoff/pending`.
+
+## Step 1: the hand analysis
+
+`make sizing` writes `doc/sizing.md`: the SHA solved at ss 125 C from the
+device table (a recycling folded cascode with gain boosting, Cin = Cfb =
+0.55 pF, 400 uA in the op-amp), each row of the locked table with its
+predicted figure. By this first cut the noise, power, area, mismatch and
+pedestal rows close and the settling and gain rows do not: the switches and
+their drivers take 1.2 mW of the 3 mW, and what is left for the op-amp settles
+to 0.05 % in 10.75 ns against an 8 ns hold (`doc/attempts/sha_settling_1.md`,
+attempt 1 of 3). The op-amp's benches replace these predictions.
+

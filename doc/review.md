@@ -10,15 +10,15 @@ The cases of the second review of the plan are in doc/design_review.rst.
 | R1 | pedestal window hangs on the edges the fault swaps | sha.toml bench transfer (window: clk fall to just before phi3 rises); labels top_p, top_n, the four bottom plates, phi1 to phi3 in the SHA's top cell | spec:pedestal under fault phi_edges_swapped; phi1-before-phi2 row over 40 samples (bench clocks) | rule written in signoff/sha.toml; bench, clocks row and fault not built (SHA step); pending rows sha:spec:pedestal, nutcap:bench:clocks, nutcap:fault:phi_edges_swapped |
 | R2 | the voltage across the capacitors is not the conserved quantity | sha.toml bench transfer: pedestal as top-plate charge, with both bottom plates of each side (second review, case 3) | tests/cases.test (ideal model: the charge formula against the output form); later the transfer bench's one-point check | rule written; transfer bench not built |
 | R3 | switched-capacitor CMFB has no DC operating point | op-amp benches (signoff/opamp.toml, not written): control net a port of the ota, held from a clocked transient | output-CM row in every bench | not built (op-amp step); pending rows nutcap:cell:ota, nutcap:bench:output_cm |
-| R4 | slewing and the real hold time break the settling budget | analysis/sizing.tcl (step 1: hand analysis) | slew and time-to-0.1 % rows at ss 125 C (not written); of the hand analysis's figures only the switch figures (kT/C, Ron, f3dB, Eq. 5, feedthrough) are held against ngspice so far (tests/sizing.test) | not built (step 1); pending nutcap:analysis:sizing, nutcap:bench:slew |
-| R5 | switch-driver power was guessed | analysis/sizing.tcl power from the sized switches; tgate sizes in signoff/primitives.toml | power row on the schematic before layout | tgate_s2 drawn and extracted; the power budget is step 1 |
-| R6 | gain-error shares do not add up; folded cascode lacks gain | analysis/sizing.tcl; bench swing | DC gain at the swing edges at ss 125 C | not built (step 1, op-amp step) |
-| R7 | noise budget has no margin at 125 C | analysis/sizing.tcl (op-amp noise in both phases before Cs is fixed) | noise row; ota noise bench | not built (step 1) |
+| R4 | slewing and the real hold time break the settling budget | analysis/sha.tcl: slew per side I_T/2 x 2 (recycling) into CL,eff, slew then linear settling (settle_time), the hold left after t12, gap, skew and edges at ss (t_hold); doc/sizing.md | tests/sha_design.test: shad-settle-slew, shad-settle-lin, shad-settle-hard, shad-settle-cases-tell, shad-residual, shad-settle-branches, shad-residual-slew-end, shad-settle-time-in-slew, shad-timing; tests/sha_sizing.test: sha-slew-ngspice (Eq. 2 on a pfet pair); slew and time-to-0.1 % rows of the op-amp not written | predicted: 10.75 ns to 0.05 % against an 8.00 ns hold at ss 125 C: does not close (attempt 1, doc/attempts/sha_settling_1.md); the tanh-limited case reads 35 % over the model's residual (listed miss shad-residual-tanh) |
+| R5 | switch-driver power was guessed | analysis/sha.tcl: every switch sized from its Ron limit, its gate capacitance with half-size dummies, drivers and wiring, C vdd^2 fs (procs switches, power); NMOS-only at vcm nodes where smaller | tests/sha_design.test: shad-power-switches (C V^2 f by hand), shad-switch-limits | predicted 1.19 mW of the 2.85 mW: the share that keeps the settling row from closing; the power row on the schematic is not run (no SHA schematic) |
+| R6 | gain-error shares do not add up; folded cascode lacks gain | analysis/sha.tcl: shares settling 0.05 %, 1/(A beta) 0.09 % at the swing edges, mismatch the rest; DC gain at each edge from the device table at |Vds| 0.325 V; gain boosting taken | tests/sha_sizing.test: sha-holdgain-ngspice, sha-holdgain-cases-tell (Eq. 11, 12 with finite gain and Cp); tests/sha_design.test: shad-gain-mismatch, shad-mim-kit; tests/devices.test (gm/gds at 0.325 V against ngspice); the swing bench at ss 125 C not written | predicted 68.4 dB at the worse edge against 67.8 dB needed; gain row 0.659 % by hand (its settling share) |
+| R7 | noise budget has no margin at 125 C | analysis/sha.tcl proc noise: kT/Cs, the op-amp in both phases from the sized devices' gm and gamma (device table), the hold switches; C fixed by it before the current | tests/sha_design.test: shad-noise-hold, shad-noise-samp, shad-noise-ktc (ngspice .noise of a transconductor and noise resistor, within 10 %); tests/sizing.test: sizing-ktc-noise | predicted 177.9 uV at ff 125 C (cap low) with Cin = Cfb = 0.55 pF, 11 % under the row; the ota noise bench not written |
 | R8 | the trnoise second simulation confirmed itself | tests (trrandom sources at 4kT/Ron on the extracted sampling network) | 600 held samples against kT/Cs within 15 % | not built; pending nutcap:bench:trnoise |
 | R9 | two inputs of the noise figure read wrong at corners | every capacitance simulated from the extracted cells at its corner | mimcap cells are extracted by signoff's pex now; caparray bench (next issue) | mimcap extracted; caparray not built |
 | R10 | planted faults never reach what signoff simulates | each [[fault]] with a build line; a test on a clean copy that the build changes the extracted netlist | signoff faults check | no fault written yet; pending nutcap:fault:* |
 | R11 | the structure check can be fooled | checks/structure.tcl, checks/intent/ | its tests; fault guard_ring_deleted | not built (caparray issue); pending nutcap:check:structure |
-| R12 | the tgate's injection test against Eq. 5 means nothing with dummies | signoff/primitives.toml tgate rows: tgate_s2 with its dummies against an absolute residual bound set in analysis/sizing.tcl | spec rows of bench tgate at the 9 corner-temperatures | bound and bench in place; the row is unmet and out of reach with half-size dummies (doc/tgate_qinj.md, three attempts); Eq. 5 on one device without dummies is held against ngspice within 30 % and of the same sign (tests/sizing.test, sizing-eq5-ngspice); the ngspice case with the dummies removed comes with step 1 |
+| R12 | the tgate's injection test against Eq. 5 means nothing with dummies | signoff/primitives.toml tgate rows: tgate_s2 with its dummies against an absolute residual bound set in analysis/sizing.tcl | spec rows of bench tgate at the 9 corner-temperatures; tests/sizing.test sizing-eq5-ngspice (Eq. 5 on one device without dummies, 30 %, same sign); tests/sha_sizing.test sha-nodummy-bound (the tgate with its dummies removed fails the bound 99 x), sha-nodummy-hand (the hand's no-dummy charge against ngspice: a listed miss, 2.02 x at 1.65 V) | the row with dummies is unmet and out of reach (doc/tgate_qinj.md, three attempts) |
 | R13 | compute budget not measured | doc/budget.md | measured core-time of every check and bench run | measured for what this step runs |
 
 ## Review of the first cells

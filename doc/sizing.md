@@ -27,7 +27,7 @@ it equal to a fresh run.
 | gain_mismatch | 0.0354 | +-0.2 | % | yes | tt 27 C, worst of 40 samples (2.5 sigma) |
 | noise | 177.9 | <= 200 | uV | yes | the worse of ss 125 C (cap high) and ff 125 C (cap low) |
 | pedestal | 0.0000 | +-1 | mV | yes | nominal: the two sides alike, S1's charge common mode |
-| pedestal_mismatch | 0.1164 | +-1 | mV | yes | S1's charge, threshold mismatch at 2.5 sigma |
+| pedestal_mismatch | 0.1350 | +-1 | mV | yes | S1's charge, threshold mismatch at 2.5 sigma |
 | power | 2.846 | <= 3 | mW | yes | op-amp at ss 125 C currents, switches at fs |
 | area | 7374 | <= 15000 | um2 | yes | side by side, scaled from the signed-off cells (MIM over circuits: 4889 um2) |
 
