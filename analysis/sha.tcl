@@ -99,7 +99,7 @@ dict set sha search {c_lo 0.4e-12 c_hi 2.0e-12 c_step 0.05e-12
 # sqrt(wc lc mult))); ca = 2 fF/um2 nominal.  avt_n: the n device's threshold
 # mismatch, 8.2 mV um over sqrt(W L) (the kit's mismatch term, read with
 # the device table: analysis/devices.tcl's comment block).
-dict set sha mim {nom 1.0 low 0.883 high 1.120 mm 4.7e-3 ca 2.0e-3 samples 40 nsigma 2.5 avt_n 8.2e-3}
+dict set sha mim {nom 1.0 low 0.883 high 1.120 mm 4.7e-3 ca 2.0e-3 samples 40 nsigma 2.5 avt_n 8.2e-3 n_unit 4}
 
 # Switches.  Ron x W of the tgate (n finger width W, p 2 W, half-size
 # dummies), worst level and at vcm, from signoff's extracted tgate_s2
@@ -523,7 +523,18 @@ proc sha_verdicts {d} {
     lappend out [list power [format %.3f [expr {[dict get $d power total]*1e3}]] "<= 3" mW [expr {[dict get $d power total] <= [sv cond power_max]}] "op-amp at ss 125 C currents, switches at fs"]
     set a [dict get $d area]
     lappend out [list area [format %.0f [dict get $a side]] "<= 15000" um2 [expr {[dict get $a side] <= [sv cond area_max]}] "side by side, scaled from the signed-off cells (MIM over circuits: [format %.0f [dict get $a over]] um2)"]
+    # Stretch rows (they gate nothing).
+    set r100 [expr {100*[settle_residual [sv cond step] [dict get $ss sr] [dict get $ss tau] [t_hold_at 100e6]]}]
+    lappend out [list settling_100 [format %.3g $r100] "+-0.1" % [expr {$r100 <= 0.1}] "stretch: ss 125 C, the same design at 100 MS/s"]
+    lappend out [list sfdr - ">= 60" dB - "stretch: not predicted by this hand model"]
+    set off [expr {[hold_gain 1.0 1.0 0.0 1e12]*$ped}]
+    lappend out [list offset [format %.4f $off] "+-0.5" mV [expr {$off <= 0.5}] "stretch: output-referred, the op-amp's offset cancelled (Eq. 11), G x S1's pedestal mismatch"]
     return $out
+}
+
+# Hold time left (s) at a clock frequency fs (Hz), the same phase losses.
+proc t_hold_at {fs} {
+    return [expr {0.5/$fs - [sv timing t12] - [sv timing t_gap] - [sv timing t_skew] - [sv timing t_edge]}]
 }
 
 # The rows sizing.tcl prints for the SHA (name value unit), and the derived
@@ -534,6 +545,11 @@ proc sha_rows {d} {
     lappend r [list sha_t_hold_ns [format %.2f [expr {[t_hold]*1e9}]] "ns (T/2 - t12 - gap - skew - edge at ss)"]
     lappend r [list sha_t_sample_ns [format %.2f [expr {[t_sample]*1e9}]] "ns (T/2 - gap - skew - edge at ss)"]
     lappend r [list sha_c_pf [format %.2f [expr {[dict get $d c]*1e12}]] "pF (Cin = Cfb, nominal: the least C of the search whose noise keeps [expr {100*[sv share noise_margin]}] % margin)"]
+    # The caparray's unit: each capacitor of n_unit units; the side of a
+    # square unit from the kit's model, C = ca (w + dw)^2 at nominal.
+    set cu [expr {[dict get $d c]/[sv mim n_unit]}]
+    set side [expr {sqrt($cu/([sv mim ca]*1e-12)) - [num mim nom dw]}]
+    lappend r [list sha_unit [fmt [list [sv mim n_unit] [expr {$cu*1e12}] $side] %.3f] "(units a capacitor, unit pF, unit side um: ca (w + dw)^2)"]
     lappend r [list sha_it_ua [format %.0f [expr {[dict get $d it]*1e6}]] "uA (tail current, [expr {[dict get $d closes_speed] ? {the least that settles at ss 125 C} : {at the power row: settling does not close}}])"]
     lappend r [list sha_iop_ua [format %.0f [expr {[dict get $ss iop]*1e6}]] "uA (op-amp: tail and two output branches, RFC K = [sv opamp k])"]
     lappend r [list sha_gm_ms [fmt [list [expr {[dict get $tt gm]*1e3}] [expr {[dict get $ss gm]*1e3}] [expr {[dict get $ff gm]*1e3}]] %.3f] "mS (Gm = [sv opamp rfc_gain] gm of an input device, tt 27, ss 125, ff 125 C)"]
@@ -550,6 +566,8 @@ proc sha_rows {d} {
     lappend r [list sha_t_track_ns [format %.2f [expr {[dict get $ss t_track]*1e9}]] "ns (sampling phase: kick [format %.3f [dict get $ss v0]] V to 0.1 mV; sample time [format %.2f [expr {[t_sample]*1e9}]] ns)"]
     lappend r [list sha_v0_short_v [format %.3f [dict get $ss v0_short]] "V (the kick with the outputs shorted at sample start: larger, the lever is not taken)"]
     lappend r [list sha_a_edge_db [fmt [list [expr {20*log10([dict get $ss a_lo])}] [expr {20*log10([dict get $ss a_hi])}]] %.1f] "dB (DC gain with each output at [sv cond vout_lo] V and [sv cond vout_hi] V, ss 125 C, boost [sv opamp boost] x [sv opamp a_aux])"]
+    lappend r [list sha_hold_gain [format %.5f [dict get $ss gain]] "(Eq. 11, 12: (1 + Cin/Cfb)/(1 + 1/(A beta)), A at the worse edge, ss 125 C)"]
+    lappend r [list sha_residual_pct [fmt [list [expr {100*[dict get $tt residual]}] [expr {100*[dict get $ss residual]}] [expr {100*[dict get $ff residual]}]] %.4f] "% (end of hold, tt 27, ss 125, ff 125 C)"]
     lappend r [list sha_fg_pct [format %.4f [expr {100*[dict get $ss fg]}]] "% (1/(A beta) at the worse edge; share [expr {100*[sv share finite_gain]}] %)"]
     lappend r [list sha_mismatch_pct [format %.4f [expr {100*[gain_mismatch [dict get $d c]]}]] "% (gain, MIM ratio, worst of [sv mim samples] at [sv mim nsigma] sigma)"]
     foreach k {ss ff} t {125 125} {
@@ -607,11 +625,15 @@ proc sha_markdown {d rows verdicts} {
     lappend o ""
     lappend o "## Rows of the table"
     lappend o ""
-    lappend o "| row | predicted | limit | unit | closes | where |"
-    lappend o "|---|---|---|---|---|---|"
+    lappend o "| row | predicted | limit | unit | margin | closes | where |"
+    lappend o "|---|---|---|---|---|---|---|"
     foreach v $verdicts {
         lassign $v row fig lim unit ok where
-        lappend o "| $row | $fig | $lim | $unit | [expr {$ok ? "yes" : "**no**"}] | $where |"
+        # Margin: the limit's magnitude less the figure's (negative: over).
+        set lv [lindex [regexp -inline {[0-9.]+} $lim] 0]
+        set margin [expr {$fig eq "-" ? "-" : [format %.4g [expr {$lv - abs($fig)}]]}]
+        set closes [expr {$ok eq "-" ? "not predicted" : ($ok ? "yes" : "**no**")}]
+        lappend o "| $row | $fig | $lim | $unit | $margin | $closes | $where |"
     }
     lappend o ""
     lappend o "## Figures"

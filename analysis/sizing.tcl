@@ -597,7 +597,8 @@ proc main {} {
     foreach x [sha_rows $d] { row {*}$x }
     foreach v [sha_verdicts $d] {
         lassign $v name fig lim unit ok where
-        row sha_row_$name $fig "$unit (limit $lim: [expr {$ok ? {closes} : {DOES NOT CLOSE}}]; $where)"
+        set says [expr {$ok eq "-" ? {not predicted} : ($ok ? {closes} : {DOES NOT CLOSE})}]
+        row sha_row_$name $fig "$unit (limit $lim: $says; $where)"
     }
     set ss [dict get $d ss]
     hold { check_max "SHA noise (worse 125 C corner)" [expr {[dict get $d noise_max]*1e6}] [expr {(1 - [sv share noise_margin])*[sv cond noise_max]*1e6}] uV }

@@ -20,16 +20,19 @@ it equal to a fresh run.
 
 ## Rows of the table
 
-| row | predicted | limit | unit | closes | where |
-|---|---|---|---|---|---|
-| settling | 0.5391 | +-0.1 | % | **no** | ss 125 C, end of hold |
-| gain | 0.6588 | +-0.2 | % | **no** | ss 125 C: settling + 1/(A beta) at the worse edge + worst of 40 ratio samples |
-| gain_mismatch | 0.0354 | +-0.2 | % | yes | tt 27 C, worst of 40 samples (2.5 sigma) |
-| noise | 177.9 | <= 200 | uV | yes | the worse of ss 125 C (cap high) and ff 125 C (cap low) |
-| pedestal | 0.0000 | +-1 | mV | yes | nominal: the two sides alike, S1's charge common mode |
-| pedestal_mismatch | 0.1350 | +-1 | mV | yes | S1's charge, threshold mismatch at 2.5 sigma |
-| power | 2.846 | <= 3 | mW | yes | op-amp at ss 125 C currents, switches at fs |
-| area | 7374 | <= 15000 | um2 | yes | side by side, scaled from the signed-off cells (MIM over circuits: 4889 um2) |
+| row | predicted | limit | unit | margin | closes | where |
+|---|---|---|---|---|---|---|
+| settling | 0.5391 | +-0.1 | % | -0.4391 | **no** | ss 125 C, end of hold |
+| gain | 0.6588 | +-0.2 | % | -0.4588 | **no** | ss 125 C: settling + 1/(A beta) at the worse edge + worst of 40 ratio samples |
+| gain_mismatch | 0.0354 | +-0.2 | % | 0.1646 | yes | tt 27 C, worst of 40 samples (2.5 sigma) |
+| noise | 177.9 | <= 200 | uV | 22.1 | yes | the worse of ss 125 C (cap high) and ff 125 C (cap low) |
+| pedestal | 0.0000 | +-1 | mV | 1 | yes | nominal: the two sides alike, S1's charge common mode |
+| pedestal_mismatch | 0.1350 | +-1 | mV | 0.865 | yes | S1's charge, threshold mismatch at 2.5 sigma |
+| power | 2.846 | <= 3 | mW | 0.154 | yes | op-amp at ss 125 C currents, switches at fs |
+| area | 7374 | <= 15000 | um2 | 7626 | yes | side by side, scaled from the signed-off cells (MIM over circuits: 4889 um2) |
+| settling_100 | 36.7 | +-0.1 | % | -36.6 | **no** | stretch: ss 125 C, the same design at 100 MS/s |
+| sfdr | - | >= 60 | dB | - | not predicted | stretch: not predicted by this hand model |
+| offset | 0.2701 | +-0.5 | mV | 0.2299 | yes | stretch: output-referred, the op-amp's offset cancelled (Eq. 11), G x S1's pedestal mismatch |
 
 ## Figures
 
@@ -38,6 +41,7 @@ it equal to a fresh run.
 | sha_t_hold_ns | 8.00 | ns (T/2 - t12 - gap - skew - edge at ss) |
 | sha_t_sample_ns | 8.50 | ns (T/2 - gap - skew - edge at ss) |
 | sha_c_pf | 0.55 | pF (Cin = Cfb, nominal: the least C of the search whose noise keeps 10.0 % margin) |
+| sha_unit | 4.000 0.138 8.142 | (units a capacitor, unit pF, unit side um: ca (w + dw)^2) |
 | sha_it_ua | 200 | uA (tail current, at the power row: settling does not close) |
 | sha_iop_ua | 400 | uA (op-amp: tail and two output branches, RFC K = 3) |
 | sha_gm_ms | 2.000 2.000 2.000 | mS (Gm = 2.0 gm of an input device, tt 27, ss 125, ff 125 C) |
@@ -54,6 +58,8 @@ it equal to a fresh run.
 | sha_t_track_ns | 9.70 | ns (sampling phase: kick 0.315 V to 0.1 mV; sample time 8.50 ns) |
 | sha_v0_short_v | 0.625 | V (the kick with the outputs shorted at sample start: larger, the lever is not taken) |
 | sha_a_edge_db | 68.4 72.1 | dB (DC gain with each output at 0.65 V and 2.65 V, ss 125 C, boost 1 x 30) |
+| sha_hold_gain | 1.99832 | (Eq. 11, 12: (1 + Cin/Cfb)/(1 + 1/(A beta)), A at the worse edge, ss 125 C) |
+| sha_residual_pct | 0.2926 0.5391 0.3259 | % (end of hold, tt 27, ss 125, ff 125 C) |
 | sha_fg_pct | 0.0842 | % (1/(A beta) at the worse edge; share 0.09 %) |
 | sha_mismatch_pct | 0.0354 | % (gain, MIM ratio, worst of 40 at 2.5 sigma) |
 | sha_noise_ss_uv | 94.5 91.2 88.5 44.4 164.4 | uV (ss 125 C: kT/Cs, op-amp sampling, op-amp hold, hold switches, total; alpha 1.22) |
