@@ -8,11 +8,11 @@ MAGICRC  = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 # Cells signed off in signoff/primitives.toml.
-CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_100f mimcap_400f
+CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_100f mimcap_400f caparray
 # Benches written from xschem/bench/BENCH.sch.
-BENCHES = tgate mimcap
+BENCHES = tgate mimcap caparray
 
-.PHONY: all views netlist layout devices sizing test tests signoff mutants clean
+.PHONY: all views netlist layout devices sizing check-structure test tests signoff mutants clean
 
 all: netlist layout sizing
 
@@ -75,7 +75,7 @@ build/devices/%.log: analysis/devices.spice
 # ---- sizing: the hand analysis writes doc/sizing.md (generated, committed) ----
 # build/doc/sizing.md is the fresh one (`make views`); signoff's rebuilt check
 # in signoff/sha.toml holds doc/sizing.md equal to it.
-ANALYSIS = analysis/sizing.tcl analysis/sha.tcl analysis/devices.tcl analysis/devdata.tcl
+ANALYSIS = analysis/sizing.tcl analysis/sha.tcl analysis/devices.tcl analysis/devdata.tcl analysis/caparray.tcl
 
 build/doc/sizing.md: $(ANALYSIS)
 	mkdir -p build/doc
@@ -98,9 +98,19 @@ build/layout/%.gds: layout/%.tcl $(LIB)
 	  { tail -n 5 build/layout/$*.log; exit 1; }
 	test -s $@
 
+# ---- check-structure: rings and dummies that LVS cannot see ----
+# checks/structure.tcl reads build/layout/CELL.mag against the hand-written
+# checks/intent/CELL.tcl of every cell that has one (architecture, section
+# 3); a deleted ring prints `CELL: MISSING ring NAME`; exit 1 on any finding.
+INTENTS = $(sort $(basename $(notdir $(wildcard checks/intent/*.tcl))))
+
+check-structure: layout
+	tclsh checks/structure.tcl $(INTENTS)
+
 # ---- test: own tests, the planted mistakes, then every sign-off configuration ----
-# `make mutants` runs the suite once a mutant: 29 of them took 2.8 core-minutes
-# (doc/budget.md), inside the 3 core-minutes set for it, so `make test` runs it.
+# `make mutants` runs the suite once a mutant, stopping at the first failing
+# file: 36 of them took 1.7 core-minutes (doc/budget.md), inside the 3
+# core-minutes set for it, so `make test` runs it.
 # signoff's last line is the verdict: SIGNOFF PASS is signed off; OPEN means
 # all that failed stands in signoff/pending; FAIL or ERROR fails the target.
 CONFIGS = primitives sha
@@ -119,6 +129,7 @@ signoff: views layout
 test: views layout
 	@status=0; \
 	$(MAKE) --no-print-directory tests || status=1; \
+	$(MAKE) --no-print-directory check-structure || status=1; \
 	$(MAKE) --no-print-directory mutants || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	echo "---- signoff/pending (open items) ----"; \

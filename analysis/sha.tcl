@@ -122,10 +122,13 @@ dict set sha switch {rw_tg_worst 8678 rw_tg_vcm 6708 r_tg_vcm_tt 491.3
 # commit 58b06c7): a tgate takes a_tg0 + a_tg_w per um of n finger width in
 # all (tgate_min 39.36 um2 at 0.84 um, tgate_s2 106.23 um2 at 10 um); a MIM
 # cell 531 um2 per pF (mimcap_400f: 212.49 um2 for 0.40 pF); the caparray's
-# dummy ring and routing k_cap; an op-amp device row area_dev times its gate
+# dummy ring and routing k_cap, from the drawn caparray (4120.9 um2 for four
+# capacitors of 0.55 pF, 16 units and 20 dummy units: 1873 um2 per pF of
+# active capacitance, 3.53 x a lone MIM cell's; `signoff run
+# signoff/primitives.toml`); an op-amp device row area_dev times its gate
 # area (tgate_s2: 106.23 um2 for 22.5 um2 of gate, 4.7); clock generator,
 # level shifters and drivers a_clk; routing between blocks k_route.
-dict set sha area {a_tg0 33.3 a_tg_w 7.3 a_mim_pf 531 k_cap 1.5 area_dev 4.7
+dict set sha area {a_tg0 33.3 a_tg_w 7.3 a_mim_pf 531 k_cap 3.53 area_dev 4.7
     a_clk 800 k_route 1.3}
 
 # ---- reading the inputs --------------------------------------------------------

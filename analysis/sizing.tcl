@@ -589,6 +589,9 @@ proc main {} {
             hold { check_range "$cell model C at cap $k" [expr {[cmim $cell $k]*1e15}] $lo $hi fF }
         }
     }
+    # The caparray bench's limits (analysis/caparray.tcl).
+    foreach x [caparray_rows] { row {*}$x }
+    hold { caparray_check }
     # The SHA (analysis/sha.tcl): the joint sizing at ss 125 C.  Its rows'
     # verdicts are predictions against the locked table: a row that does not
     # close is printed so and stands in signoff/pending; the script's own
@@ -640,8 +643,9 @@ proc write_md {path} {
     set f [open $path w]; puts -nonewline $f $text; close $f
 }
 
-# The SHA's sizing and the device data it reads, from the project's root.
-foreach f {analysis/devdata.tcl analysis/devices.tcl analysis/sha.tcl} {
+# The SHA's sizing, the device data it reads and the caparray's limits, from
+# the project's root.
+foreach f {analysis/devdata.tcl analysis/devices.tcl analysis/sha.tcl analysis/caparray.tcl} {
     if {![file exists $f]} {
         puts stderr "sizing.tcl: $f is missing (run from the project's root)"
         exit 1

@@ -23,8 +23,35 @@ foreach line [split [read $f] \n] {
 }
 close $f
 
-foreach f [lsort [glob -directory [configure -testdir] *.test]] {
+# NUTCAP_FAILFAST=1 (set by tests/mutants/run.sh only: a planted mistake is
+# caught by its first failure): stop after the first file in which a test
+# that is not a listed miss failed, and exit 1.
+proc failed_names {outfile} {
+    flush [outputChannel]
+    set f [open $outfile]; set out [read $f]; close $f
+    return [lmap {all name} [regexp -all -inline -line {^==== (\S+) FAILED$} $out] {set name}]
+}
+# NUTCAP_FIRST (tests/mutants/run.sh): test files to run before the others,
+# in that order; every file still runs unless NUTCAP_FAILFAST stops the run.
+set files [lsort [glob -directory [configure -testdir] *.test]]
+if {[info exists ::env(NUTCAP_FIRST)]} {
+    set first {}
+    foreach name $::env(NUTCAP_FIRST) {
+        set path [file join [configure -testdir] $name]
+        if {$path in $files && $path ni $first} { lappend first $path }
+    }
+    set files [concat $first [lmap x $files {expr {$x in $first ? [continue] : $x}}]]
+}
+foreach f $files {
     source $f
+    if {[info exists ::env(NUTCAP_FAILFAST)] && $::env(NUTCAP_FAILFAST) eq "1"} {
+        set real [lmap n [failed_names $outfile] {expr {$n in $listed ? [continue] : $n}}]
+        if {[llength $real]} {
+            puts "failed in [file tail $f]: [join [lsort -unique $real] {, }]; stopped there (NUTCAP_FAILFAST)"
+            puts "$::tcltest::numTests(Passed) passed, [llength [lsort -unique $real]] failed"
+            exit 1
+        }
+    }
 }
 set total $::tcltest::numTests(Total)
 set passed $::tcltest::numTests(Passed)

@@ -375,7 +375,7 @@ proc magic_batch {script} {
     set rc [catch {exec magic -dnull -noconsole -rcfile $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc << "if {\[catch {source $script} e\]} {puts \"RESULT error: \$e\"}\nexit 0\n" 2>@1} out]
     return $out
 }
-test tgate-l515-magic {tgate wn 2.5 wp 5 l 0.515 nf 4: Magic DRC clean on the .mag, and its GDS extracts with every gate on phi or phib} -body {
+test tgate-l515-magic {tgate wn 2.5 wp 5 l 0.515 nf 4: Magic DRC clean on the .mag, and its GDS extracts with every gate on phi or phib; finish refuses a port with no label} -body {
     set dir [file join [pwd] build/tests/tgate_l515]
     file delete -force $dir
     file mkdir $dir
@@ -397,7 +397,13 @@ test tgate-l515-magic {tgate wn 2.5 wp 5 l 0.515 nf 4: Magic DRC clean on the .m
     close $f
     set s2 [file join $dir extract.tcl]
     set f [open $s2 w]
-    puts $f [string map [list @DIR@ $dir] {
+    puts $f [string map [list @ROOT@ [pwd] @DIR@ $dir] {
+        # finish refuses a port with no label (Magic's findlabel only prints).
+        source @ROOT@/lib/nutcap/nutcap.tcl
+        nutcap::begin nolabel
+        nutcap::mimcap w 4 l 4
+        set rc [catch {nutcap::finish nolabel {top bot nosuch} @DIR@} e]
+        puts "RESULT2 rc=$rc [string match {*no port 3 'nosuch'*} $e]"
         cd @DIR@
         magic::gds read tgate_l515.gds
         magic::load tgate_l515
@@ -415,8 +421,10 @@ test tgate-l515-magic {tgate wn 2.5 wp 5 l 0.515 nf 4: Magic DRC clean on the .m
     close $f
     set o1 [magic_batch $s1]
     if {![regexp {RESULT (drc=\d+)} $o1 -> r1]} { error "magic build gave no result: [string range $o1 end-600 end]" }
+
     if {![file exists [file join $dir tgate_l515.gds]]} { error "no GDS written" }
     set o2 [magic_batch $s2]
     if {![regexp {RESULT (gates=.*)} $o2 -> r2]} { error "magic extraction gave no result: [string range $o2 end-600 end]" }
-    list $r1 [string trim $r2]
-} -result {drc=0 {gates=phi 6 phib 6}}
+    if {![regexp {RESULT2 (rc=\d \d)} $o2 -> r3]} { error "magic gave no result for the missing label: [string range $o2 end-600 end]" }
+    list $r1 [string trim $r2] $r3
+} -result {drc=0 {gates=phi 6 phib 6} {rc=1 1}}

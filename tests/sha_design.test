@@ -549,9 +549,9 @@ test shad-md {sizing.tcl --md FILE (on a 4-combination exploration) exits 0 and 
     file mkdir build/tests
     set f [open build/tests/shad_sha.tcl w]; puts -nonewline $f $sha; close $f
     set siz [shadesign::readfile analysis/sizing.tcl]
-    set from "analysis/sha.tcl\}"
+    set from "analysis/sha.tcl "
     if {[string first $from $siz] < 0} { error "analysis/sizing.tcl does not source '$from'" }
-    set siz [string map [list $from "build/tests/shad_sha.tcl\}"] $siz]
+    set siz [string map [list $from "build/tests/shad_sha.tcl "] $siz]
     set f [open build/tests/shad_sizing.tcl w]; puts -nonewline $f $siz; close $f
     file delete build/tests/shad_sizing.md
     set rc [catch {exec tclsh build/tests/shad_sizing.tcl --md build/tests/shad_sizing.md 2>@1} out]

@@ -3,7 +3,7 @@
 # Every primitive is a proc in namespace nutcap that paints into the current
 # edit cell and returns a dict of its pins and bounding box.
 set nutcap_dir [file dirname [file normalize [info script]]]
-foreach f {rules mosrow guardring tgate mimcap} {
+foreach f {rules mosrow guardring tgate mimcap caparray} {
     source [file join $nutcap_dir $f.tcl]
 }
 unset f
@@ -40,5 +40,16 @@ proc nutcap::finish {name order {dir build/layout}} {
     magic::save $name
     magic::gds write $name
     cd $here
+    # Magic's findlabel only prints when a label is missing, so the saved
+    # cell is read back: each net of ORDER must be a labelled port, numbered
+    # in that order.
+    set f [open [file join $dir $name.mag]]; set mag [read $f]; close $f
+    set i 1
+    foreach net $order {
+        if {![regexp -line "^flabel \[^\n\]* [string map {. \\.} $net]\n(port $i) " $mag]} {
+            error "nutcap::finish: no port $i '$net' in $name (no label '$net'?)"
+        }
+        incr i
+    }
     return [file join $dir $name.gds]
 }

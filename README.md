@@ -13,11 +13,12 @@ for the front stage of a pipelined ADC, signed off over tt, ss and ff at -40,
 ## Two commands, on a fresh machine
 
     make          # builds every view: netlists from xschem, layouts from Magic
-    make test     # runs tests/all.tcl, make mutants and every sign-off configuration, then prints signoff/pending
+    make test     # runs tests/all.tcl, make check-structure, make mutants and every sign-off configuration, then prints signoff/pending
 
 `.ci/run` installs what these use and runs `make test`.
 
     make mutants  # plants each mistake of tests/mutants/ in a copy; tests/all.tcl must fail on each
+    make check-structure  # every guard ring and dummy of each cell against checks/intent/CELL.tcl
 
 A mistake the tests let through (a survivor) stands in `signoff/pending` as
 `nutcap:mutant:NAME`.
@@ -42,6 +43,7 @@ A mistake the tests let through (a survivor) stands in `signoff/pending` as
 | `layout/` | one Magic build script a cell, writing `build/layout/CELL.mag` and `.gds` |
 | `xschem/`, `xschem/bench/` | schematics and symbols; testbenches |
 | `netlist/`, `benches/` | netlists and decks written by `make netlist` (generated, committed) |
+| `checks/` | the layout structure check (`checks/structure.tcl`) and each cell's intent (`checks/intent/`): rings and dummies that LVS cannot see |
 | `analysis/` | hand analysis (`tclsh analysis/sizing.tcl`; the SHA's sizing in `sha.tcl`, written to `doc/sizing.md` by `make sizing`); the gm/Id table of the 5 V devices (`devices.tcl`, written by `make devices` with ngspice) |
 | `signoff/` | sign-off configurations, the locked table, `pending` |
 | `tests/` | tcltest suite, `tclsh tests/all.tcl` (its decks load the kit's fet and MIM models through `tests/kit.lib`); planted mistakes in `tests/mutants/` |
@@ -55,6 +57,7 @@ A mistake the tests let through (a survivor) stands in `signoff/pending` as
 | `nutcap::guardring` | type (p/n), box or cell, net | closed tap ring on diffusion, li1 and met1 (n ring in nwell) |
 | `nutcap::tgate` | wn, wp, l, nf, sides | n and p switch, each with a half-size dummy on the held side, each row in its own ring |
 | `nutcap::mimcap` | w, l | one cap_mim_m3_1, bottom on met3, top on met4 |
+| `nutcap::caparray` | w, l (the unit), units (4), x, y | Cin and Cfb of both sides, four units each, in a 4 x 4 common-centroid pattern with a ring of 20 dummy units on vss; top plates on met4, bottom plates to met3 buses through met2 tracks of equal length |
 
 Each proc paints into Magic's edit cell and returns a dict of its pins
 (net -> layer and box, in um) and its bounding box. Every box lies on the
@@ -67,7 +70,10 @@ argument off the grid (a width of 1.0025 um) is refused with a message.
 
 `signoff/primitives.toml`: `tgate_min` (0.42/0.42 um, 2 fingers),
 `tgate_s2` (2.5/5 um, 4 fingers), `tgate_l515` (tgate_s2 at L = 0.515 um,
-gate centres off the grid; DRC, LVS and PEX only), `mimcap_100f` (6.9 x 6.9 um) and
+gate centres off the grid; DRC, LVS and PEX only), `caparray` (Cin and Cfb of
+both sides, 0.55 pF each, common centroid with 20 dummy units; its bench:
+C, Cin/Cfb over corners and 40 mismatch samples, plate parasitics;
+doc/caparray.md), `mimcap_100f` (6.9 x 6.9 um) and
 `mimcap_400f` (14 x 14 um), with the tgate bench (Ron over 0.65 to 2.65 V,
 charge left on 0.4 pF, tracking) and the mimcap bench (C and plate
 parasitics), at tt, ss and ff, each at -40, 27 and 125 C. Its limits come from

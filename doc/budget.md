@@ -4,24 +4,24 @@ Architecture, section 5 (and design review R13): each bench's cost is
 budgeted from its device count and time points, and the measured cost goes
 here with the command that measured it. Times are wall and core seconds
 (user + system) from `/usr/bin/time -f %e,%U,%S`, measured on an 8-core
-machine at commit c1726fb plus the working changes that added this table
-(the SHA sizing's tests and fixes, the listed misses), each command alone
+machine at commit da81159 plus the working changes that added this table
+(the caparray, its bench and the structure check), each command alone
 unless the row says otherwise.
 
 | step | command | wall s | core s | size |
 |---|---|---|---|---|
-| netlists (5 cells, 2 benches) and the hand analysis's doc/sizing.md | `make views` (from a clean build) | 11.16 | 11.16 | xschem batch, 7 runs; `tclsh analysis/sizing.tcl --md`, its exploration of 108 op-amp choices about 9 s |
-| layouts (5 cells) | `make layout` | 1.42 | 1.42 | Magic, 5 runs |
-| own tests | `tclsh tests/all.tcl` (158 tests, 2 of them listed misses) | 5.94 | 5.92 | 12 ideal-element decks; 5 decks with the kit's models, each loading only the fet and MIM files through tests/kit.lib (about 0.1 s a load instead of about 3.5 s with the kit's whole section); 3 Magic runs; sizing.tcl about 12 times |
-| planted mistakes, 29 | `make mutants` (JOBS=2) | 87.00 | 169.78 | the suite once a mutant in its own copy, about 5.9 core s each |
-| all of primitives.toml | `signoff run signoff/primitives.toml` | 4.23 | 24.10 | DRC, LVS, PEX of 5 cells, benches tgate and mimcap at 9 corner-temperatures |
-| all of sha.toml | `signoff run signoff/sha.toml` | 0.61 | 1.37 | the lock, the rebuilt check of doc/sizing.md and the row listing; no bench written yet |
-| the whole CI step from a clean build | `make test` (after `rm -rf build`) | 114.52 | 224.05 | everything above |
+| netlists (6 cells, 3 benches) and the hand analysis's doc/sizing.md | `make views` (from a clean build) | 10.78 | 10.78 | xschem batch, 9 runs; `tclsh analysis/sizing.tcl --md`, its exploration of 108 op-amp choices about 9 s |
+| layouts (6 cells) | `make layout` | 3.14 | 3.14 | Magic, 6 runs (caparray about 1.3 s) |
+| own tests | `tclsh tests/all.tcl` (205 tests, 2 of them listed misses) | 11.89 | 11.87 | 12 ideal-element decks; 7 decks with the kit's models, each loading only the fet and MIM files through tests/kit.lib (about 0.1 s a load instead of about 3.5 s with the kit's whole section); 4 Magic runs; the structure check on edited copies of the layouts' text; sizing.tcl about 12 times |
+| the structure check, 6 cells | `make check-structure` | 0.42 | 0.41 | plain Tcl on the .mag text |
+| planted mistakes, 36 | `make mutants` (JOBS=2) | 50.58 | 100.74 | each in its own copy, the suite stopping at its first failing file, the files that name the patched file first (about 2.8 core s each) |
+| all of primitives.toml | `signoff run signoff/primitives.toml` | 6.14 | 40.86 | DRC, LVS, PEX of 6 cells; benches tgate, mimcap and caparray at 9 corner-temperatures, caparray's ratio over 40 mismatch samples |
+| all of sha.toml | `signoff run signoff/sha.toml` | 0.58 | 1.35 | the lock, the rebuilt check of doc/sizing.md and the row listing; no bench written yet |
+| the whole CI step from a clean build | `make test` (after `rm -rf build`) | 85.83 | 178.11 | everything above |
 
 `make mutants` stays inside the 3 core-minutes set for it in `make test`
-(2.83 core-minutes); each new mutant adds about 6 core s, and each second
-added to the suite adds 29 core s: past 3 core-minutes `make test` must stop
-running it and CI must say that it was not run.
+(1.7 core-minutes); a mutant that survives runs the whole suite (about 12
+core s), so a survivor costs more than a catch.
 
 The device table (`make devices`, not in CI: tests/devices.test holds two of
 its points against ngspice) took 26.65 s wall, 43.39 core s: 9 ngspice runs

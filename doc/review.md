@@ -15,9 +15,9 @@ The cases of the second review of the plan are in doc/design_review.rst.
 | R6 | gain-error shares do not add up; folded cascode lacks gain | analysis/sha.tcl: shares settling 0.05 %, 1/(A beta) 0.09 % at the swing edges, mismatch the rest; DC gain at each edge from the device table at |Vds| 0.325 V; gain boosting taken | tests/sha_sizing.test: sha-holdgain-ngspice, sha-holdgain-cases-tell (Eq. 11, 12 with finite gain and Cp); tests/sha_design.test: shad-gain-mismatch, shad-mim-kit; tests/devices.test (gm/gds at 0.325 V against ngspice); the swing bench at ss 125 C not written | predicted 68.4 dB at the worse edge against 67.8 dB needed; gain row 0.659 % by hand (its settling share) |
 | R7 | noise budget has no margin at 125 C | analysis/sha.tcl proc noise: kT/Cs, the op-amp in both phases from the sized devices' gm and gamma (device table), the hold switches; C fixed by it before the current | tests/sha_design.test: shad-noise-hold, shad-noise-samp, shad-noise-ktc (ngspice .noise of a transconductor and noise resistor, within 10 %); tests/sizing.test: sizing-ktc-noise | predicted 177.9 uV at ff 125 C (cap low) with Cin = Cfb = 0.55 pF, 11 % under the row; the ota noise bench not written |
 | R8 | the trnoise second simulation confirmed itself | tests (trrandom sources at 4kT/Ron on the extracted sampling network) | 600 held samples against kT/Cs within 15 % | not built; pending nutcap:bench:trnoise |
-| R9 | two inputs of the noise figure read wrong at corners | every capacitance simulated from the extracted cells at its corner | mimcap cells are extracted by signoff's pex now; caparray bench (next issue) | mimcap extracted; caparray not built |
+| R9 | two inputs of the noise figure read wrong at corners | every capacitance simulated from the extracted cells at its corner | the caparray bench (benches/caparray.spice, signoff/primitives.toml rows caparray_*): Cin, Cfb, their ratio, each top plate's parasitic (the Cp of beta) and each bottom plate's, from the extracted array at the 9 corner-temperatures; the ratio over 40 mismatch samples; the mimcap cells likewise | the noise bench that takes Cs and Cp from these is not written (SHA step); its .noise on the ota alone with switches as Ron is not built |
 | R10 | planted faults never reach what signoff simulates | each [[fault]] with a build line; a test on a clean copy that the build changes the extracted netlist | signoff faults check | no fault written yet; pending nutcap:fault:* |
-| R11 | the structure check can be fooled | checks/structure.tcl, checks/intent/ | its tests; fault guard_ring_deleted | not built (caparray issue); pending nutcap:check:structure |
+| R11 | the structure check can be fooled | checks/structure.tcl (rings matched to checks/intent/CELL.tcl one to one by name, tap type, net and the devices they must be the innermost ring of; dummy counts), `make check-structure` in `make test` | tests/structure.test: structure-ring-deleted (only case that prints MISSING ring, with structure-outer-ring), structure-outer-ring (an outer ring cannot stand in), structure-not-innermost, structure-gap, structure-gap-met1, structure-dummy-deleted, structure-caparray-dummy, structure-net, structure-type, structure-no-intent, structure-garbled, structure-no-layout, structure-layout-cut, structure-layout-garbled; mutants struct_* (5, caught); fault guard_ring_deleted comes with the op-amp's layout | check and its tests in place; the fault is not written (pending nutcap:fault:guard_ring_deleted) |
 | R12 | the tgate's injection test against Eq. 5 means nothing with dummies | signoff/primitives.toml tgate rows: tgate_s2 with its dummies against an absolute residual bound set in analysis/sizing.tcl | spec rows of bench tgate at the 9 corner-temperatures; tests/sizing.test sizing-eq5-ngspice (Eq. 5 on one device without dummies, 30 %, same sign); tests/sha_sizing.test sha-nodummy-bound (the tgate with its dummies removed fails the bound 99 x), sha-nodummy-hand (the hand's no-dummy charge against ngspice: a listed miss, 2.02 x at 1.65 V) | the row with dummies is unmet and out of reach (doc/tgate_qinj.md, three attempts) |
 | R13 | compute budget not measured | doc/budget.md | measured core-time of every check and bench run | measured for what this step runs |
 

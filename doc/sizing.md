@@ -16,7 +16,7 @@ it equal to a fresh run.
 - Outputs shorted at the start of sampling: not taken. The kick on the joined top-plate and output node grows from 0.315 V to 0.625 V without the output's share.
 - Hold phase longer than the sample phase: not taken. The next stage samples at clk rise plus the clk-to-phi1-fall delay, so the hold left is T/2 - t12 - gap - skew - edge whatever the duty.
 - NMOS-only switches (with half-size dummies) at the nodes that sit at vcm: taken for s1, s3b, cmfb, where the n device alone needs less gate capacitance than a tgate for the same Ron.
-- MIM over circuits: not needed by this estimate (side by side 7374 um2), kept as the fallback; with the array over the circuits, 4889 um2. The estimate scales the signed-off cells and leaves out the bias network, the CMFB's switches and the guard ring of each op-amp group beyond area_dev: the layout step measures it.
+- MIM over circuits: not needed by this estimate (side by side 10737 um2), kept as the fallback; with the array over the circuits, 5848 um2. The estimate scales the signed-off cells and leaves out the bias network, the CMFB's switches and the guard ring of each op-amp group beyond area_dev: the layout step measures it.
 
 ## Rows of the table
 
@@ -29,7 +29,7 @@ it equal to a fresh run.
 | pedestal | 0.0000 | +-1 | mV | 1 | yes | nominal: the two sides alike, S1's charge common mode |
 | pedestal_mismatch | 0.1350 | +-1 | mV | 0.865 | yes | S1's charge, threshold mismatch at 2.5 sigma |
 | power | 2.846 | <= 3 | mW | 0.154 | yes | op-amp at ss 125 C currents, switches at fs |
-| area | 7374 | <= 15000 | um2 | 7626 | yes | side by side, scaled from the signed-off cells (MIM over circuits: 4889 um2) |
+| area | 10737 | <= 15000 | um2 | 4263 | yes | side by side, scaled from the signed-off cells (MIM over circuits: 5848 um2) |
 | settling_100 | 36.7 | +-0.1 | % | -36.6 | **no** | stretch: ss 125 C, the same design at 100 MS/s |
 | sfdr | - | >= 60 | dB | - | not predicted | stretch: not predicted by this hand model |
 | offset | 0.2701 | +-0.5 | mV | 0.2299 | yes | stretch: output-referred, the op-amp's offset cancelled (Eq. 11), G x S1's pedestal mismatch |
@@ -70,7 +70,7 @@ it equal to a fresh run.
 | sha_sw_s3b | 2.0 376.1 23.6 72.2 | (count, Ron limit ohm, n width um, gate C fF with dummies: n) |
 | sha_sw_cmfb | 8.0 0.0 0.4 1.3 | (count, Ron limit ohm, n width um, gate C fF with dummies: n) |
 | sha_power_mw | 1.320 0.132 0.132 1.194 0.030 0.039 2.846 | mW (op-amp, bias, boosters, switches with drivers and wiring, level shifters, clock cells, total) |
-| sha_area_um2 | 1912 1990 971 3761 7374 4889 | um2 (caparray, switches, op-amp, circuits, side by side, MIM over circuits) |
+| sha_area_um2 | 4499 1990 971 3761 10737 5848 | um2 (caparray, switches, op-amp, circuits, side by side, MIM over circuits) |
 | sha_settle_100_pct | 36.7 | % (stretch row settling_100: residual after 3.00 ns of hold at 100 MS/s) |
 | limit_opamp_a_edge_db | 67.8 | dB (min: 1/(A beta) <= 0.09 % at each swing edge, ss 125 C) |
 | limit_opamp_pm_deg | 65 | deg (min, at beta) |
