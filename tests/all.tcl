@@ -42,12 +42,12 @@ if {[info exists ::env(NUTCAP_FIRST)]} {
     }
     set files [concat $first [lmap x $files {expr {$x in $first ? [continue] : $x}}]]
 }
-foreach f $files {
-    source $f
+foreach ::nutcap_file $files {
+    source $::nutcap_file
     if {[info exists ::env(NUTCAP_FAILFAST)] && $::env(NUTCAP_FAILFAST) eq "1"} {
         set real [lmap n [failed_names $outfile] {expr {$n in $listed ? [continue] : $n}}]
         if {[llength $real]} {
-            puts "failed in [file tail $f]: [join [lsort -unique $real] {, }]; stopped there (NUTCAP_FAILFAST)"
+            puts "failed in [file tail $::nutcap_file]: [join [lsort -unique $real] {, }]; stopped there (NUTCAP_FAILFAST)"
             puts "$::tcltest::numTests(Passed) passed, [llength [lsort -unique $real]] failed"
             exit 1
         }
