@@ -8,11 +8,11 @@ MAGICRC  = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 # Cells signed off in signoff/primitives.toml.
-CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_100f mimcap_400f caparray
+CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_100f mimcap_400f caparray mirror_n mirror_p mirror_n2 mirror_p2 diffpair diffpair_n
 # Benches written from xschem/bench/BENCH.sch.
-BENCHES = tgate mimcap caparray
+BENCHES = tgate mimcap caparray diffpair mirror
 
-.PHONY: all views netlist layout devices sizing check-structure test tests signoff mutants clean
+.PHONY: all views netlist layout devices sizing area check-structure test tests signoff mutants clean
 
 all: netlist layout sizing
 
@@ -75,7 +75,7 @@ build/devices/%.log: analysis/devices.spice
 # ---- sizing: the hand analysis writes doc/sizing.md (generated, committed) ----
 # build/doc/sizing.md is the fresh one (`make views`); signoff's rebuilt check
 # in signoff/sha.toml holds doc/sizing.md equal to it.
-ANALYSIS = analysis/sizing.tcl analysis/sha.tcl analysis/devices.tcl analysis/devdata.tcl analysis/caparray.tcl
+ANALYSIS = analysis/sizing.tcl analysis/sha.tcl analysis/devices.tcl analysis/devdata.tcl analysis/caparray.tcl analysis/parts.tcl
 
 build/doc/sizing.md: $(ANALYSIS)
 	mkdir -p build/doc
@@ -97,6 +97,15 @@ build/layout/%.gds: layout/%.tcl $(LIB)
 	  magic -dnull -noconsole -rcfile $(MAGICRC) > build/layout/$*.log 2>&1 || \
 	  { tail -n 5 build/layout/$*.log; exit 1; }
 	test -s $@
+
+# ---- area: each primitive beside Magic's own generators (doc/area.md, generated, committed) ----
+# analysis/area_generators.tcl draws each device of netlist/CELL.spice with the kit's
+# generator and reads signoff's figures (make signoff first); it exits 1 on any failure.
+area:
+	mkdir -p build/area
+	magic -dnull -noconsole -rcfile $(MAGICRC) analysis/area_generators.tcl > build/area/area.log 2>&1 || \
+	  { tail -n 5 build/area/area.log; exit 1; }
+	grep '^area: wrote' build/area/area.log
 
 # ---- check-structure: rings and dummies that LVS cannot see ----
 # checks/structure.tcl reads build/layout/CELL.mag against the hand-written

@@ -592,6 +592,9 @@ proc main {} {
     # The caparray bench's limits (analysis/caparray.tcl).
     foreach x [caparray_rows] { row {*}$x }
     hold { caparray_check }
+    # The diffpair and mirror benches' limits (analysis/parts.tcl).
+    foreach x [parts_rows] { row {*}$x }
+    hold { parts_check }
     # The SHA (analysis/sha.tcl): the joint sizing at ss 125 C.  Its rows'
     # verdicts are predictions against the locked table: a row that does not
     # close is printed so and stands in signoff/pending; the script's own
@@ -645,7 +648,7 @@ proc write_md {path} {
 
 # The SHA's sizing, the device data it reads and the caparray's limits, from
 # the project's root.
-foreach f {analysis/devdata.tcl analysis/devices.tcl analysis/sha.tcl analysis/caparray.tcl} {
+foreach f {analysis/devdata.tcl analysis/devices.tcl analysis/sha.tcl analysis/caparray.tcl analysis/parts.tcl} {
     if {![file exists $f]} {
         puts stderr "sizing.tcl: $f is missing (run from the project's root)"
         exit 1

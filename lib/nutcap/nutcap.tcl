@@ -3,7 +3,7 @@
 # Every primitive is a proc in namespace nutcap that paints into the current
 # edit cell and returns a dict of its pins and bounding box.
 set nutcap_dir [file dirname [file normalize [info script]]]
-foreach f {rules mosrow guardring tgate mimcap caparray} {
+foreach f {rules mosrow guardring tgate mimcap caparray mirror diffpair} {
     source [file join $nutcap_dir $f.tcl]
 }
 unset f

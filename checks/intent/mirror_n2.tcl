@@ -1,0 +1,14 @@
+# Structure intent of mirror_n2 (xschem/mirror_n2.sch): 1 : 2 wide-swing cascode mirror,
+# unit finger 2.0 um x 1.0 um.  Written by hand from the schematic, never by a
+# layout script; read by checks/structure.tcl (make check-structure), whose
+# head says the commands.
+#
+# Both rows sit in one p tap ring on vss (nutcap::mirror).  A device is one
+# finger: the bottom row's reference and 2 output fingers have their gates on
+# iref (3), the cascode row's on vc (3).  Each row, left to right, is
+# D O S R S O D (O output, R reference, S separator, D end dummy); every S and D
+# has its gate on vss and is off: 8 fingers on vss in both rows.  Of these,
+# the 2 whose source and drain are both on vss are the dummies LVS drops
+# (the schematic holds the others, across two nets).
+ring mirror_ring p vss {n iref 3 n vc 3 n vss 8}
+dummies shorted_dummies n vss vss 2
