@@ -77,19 +77,36 @@ xdn dn1 dn2 g1 g2 tailn 0 diffpair_n
 .control
 set num_threads=1
 set numdgt=10
-* One DC sweep of the differential input, -60 mV to +60 mV in 0.1 mV steps
-* (1201 points): beyond 4 sigma of the kit's mismatch of either pair
-* (diffpair_n 23.2 mV), so a sample's balance point lies inside it.
-dc vid -60m 60m 0.1m
+* A coarse DC sweep of the differential input, -60 mV to +60 mV in 2 mV
+* steps (61 points), beyond 4 sigma of the kit's mismatch of either pair
+* (diffpair_n 23.2 mV), brackets each pair's balance point; a fine sweep of
+* +-2.5 mV around it in 0.05 mV steps (101 points) then reads it.  (One
+* sweep of 1201 points at 0.1 mV took about 20 s a run on the extracted
+* cells, 40 samples and 9 corners; the two sweeps read the same point.)
 * i(E) runs into the VCVS's + terminal: a p drain's current flows in, an n
 * drain's out.  dip, din: Id1 - Id2 of each pair (A).
+dc vid -60m 60m 2m
 let dip = i(ed1) - i(ed2)
 let din = i(edn2) - i(edn1)
+meas dc vos_pc when dip=0
+meas dc vos_nc when din=0
+* Each fine window kept as a control variable: the next sweep makes a new
+* plot, where the coarse sweep's vectors are not seen.
+let w = vos_pc - 2.5m
+set lo_p = $&w
+let w = vos_pc + 2.5m
+set hi_p = $&w
+let w = vos_nc - 2.5m
+set lo_n = $&w
+let w = vos_nc + 2.5m
+set hi_n = $&w
 * Offset: the input at which the two drain currents are equal (mV).
 * gm: d(Id1 - Id2)/d(vid) there, one device's gm (i1 - i2 = gm vid for a
 * balanced pair), in mS; a p gate going up takes current away (the minus).
 * gm/Id with Id the drain current at balance (half the tail).  deriv()
 * differentiates against the sweep (vid).
+dc vid $lo_p $hi_p 0.05m
+let dip = i(ed1) - i(ed2)
 meas dc vos_p when dip=0
 let sp = deriv(dip)
 meas dc slope_p find sp when dip=0
@@ -98,6 +115,8 @@ let offset_mv = vos_p/1m
 let gm_ms = -slope_p/1m
 let gmid = -slope_p/id_p
 print gm_ms gmid offset_mv
+dc vid $lo_n $hi_n 0.05m
+let din = i(edn2) - i(edn1)
 meas dc vos_n when din=0
 let sn = deriv(din)
 meas dc slope_n find sn when din=0
