@@ -118,7 +118,7 @@ check-structure: layout
 
 # ---- test: own tests, the planted mistakes, then every sign-off configuration ----
 # `make mutants` runs the suite once a mutant, stopping at the first failing
-# file: 36 of them took 1.7 core-minutes (doc/budget.md), inside the 3
+# file: 43 of them took 1.8 core-minutes (doc/budget.md), inside the 3
 # core-minutes set for it, so `make test` runs it.
 # signoff's last line is the verdict: SIGNOFF PASS is signed off; OPEN means
 # all that failed stands in signoff/pending; FAIL or ERROR fails the target.

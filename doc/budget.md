@@ -4,24 +4,30 @@ Architecture, section 5 (and design review R13): each bench's cost is
 budgeted from its device count and time points, and the measured cost goes
 here with the command that measured it. Times are wall and core seconds
 (user + system) from `/usr/bin/time -f %e,%U,%S`, measured on an 8-core
-machine at commit da81159 plus the working changes that added this table
-(the caparray, its bench and the structure check), each command alone
-unless the row says otherwise.
+machine at the commit that holds this table (after the diffpair and mirror
+cells and their benches), each command alone unless the row says otherwise.
 
 | step | command | wall s | core s | size |
 |---|---|---|---|---|
-| netlists (6 cells, 3 benches) and the hand analysis's doc/sizing.md | `make views` (from a clean build) | 10.78 | 10.78 | xschem batch, 9 runs; `tclsh analysis/sizing.tcl --md`, its exploration of 108 op-amp choices about 9 s |
-| layouts (6 cells) | `make layout` | 3.14 | 3.14 | Magic, 6 runs (caparray about 1.3 s) |
-| own tests | `tclsh tests/all.tcl` (205 tests, 2 of them listed misses) | 11.89 | 11.87 | 12 ideal-element decks; 7 decks with the kit's models, each loading only the fet and MIM files through tests/kit.lib (about 0.1 s a load instead of about 3.5 s with the kit's whole section); 4 Magic runs; the structure check on edited copies of the layouts' text; sizing.tcl about 12 times |
-| the structure check, 6 cells | `make check-structure` | 0.42 | 0.41 | plain Tcl on the .mag text |
-| planted mistakes, 36 | `make mutants` (JOBS=2) | 50.58 | 100.74 | each in its own copy, the suite stopping at its first failing file, the files that name the patched file first (about 2.8 core s each) |
-| all of primitives.toml | `signoff run signoff/primitives.toml` | 6.14 | 40.86 | DRC, LVS, PEX of 6 cells; benches tgate, mimcap and caparray at 9 corner-temperatures, caparray's ratio over 40 mismatch samples |
-| all of sha.toml | `signoff run signoff/sha.toml` | 0.58 | 1.35 | the lock, the rebuilt check of doc/sizing.md and the row listing; no bench written yet |
-| the whole CI step from a clean build | `make test` (after `rm -rf build`) | 85.83 | 178.11 | everything above |
+| netlists (12 cells, 5 benches) and the hand analysis's doc/sizing.md | `make views` (from a clean build) | 11.00 | 11.00 | xschem batch, 17 runs; `tclsh analysis/sizing.tcl --md`, its exploration of 108 op-amp choices about 9 s |
+| layouts (12 cells) | `make layout` | 4.29 | 4.31 | Magic, 12 runs (caparray about 1.3 s) |
+| own tests | `tclsh tests/all.tcl` (248 tests, 2 of them listed misses) | 11.88 | 11.86 | ideal-element decks; decks with the kit's models, each loading only the fet and MIM files through tests/kit.lib (about 0.1 s a load instead of about 3.5 s with the kit's whole section); 6 Magic runs; the structure check on edited copies of the layouts' text; sizing.tcl about 12 times |
+| the structure check, 12 cells | `make check-structure` | 0.52 | 0.52 | plain Tcl on the .mag text |
+| planted mistakes, 43 | `make mutants` (JOBS=2) | 54.80 | 109.76 | each in its own copy, the suite stopping at its first failing file, the files that name the patched file first (about 2.6 core s each) |
+| all of primitives.toml | `signoff run signoff/primitives.toml` | 39.91 | 293.84 | DRC, LVS, PEX of 12 cells; benches tgate, mimcap, caparray, diffpair and mirror at 9 corner-temperatures; caparray's ratio and the pairs' offset over 40 mismatch samples each |
+| all of sha.toml | `signoff run signoff/sha.toml` | 0.59 | 1.35 | the lock, the rebuilt check of doc/sizing.md and the row listing; no bench written yet |
+| the whole CI step from a clean build | `make test` (after `rm -rf build`) | 124.58 | 444.50 | everything above |
+| the area comparison (not in CI) | `make area` | 2.72 | 2.72 | Magic's generators, 182 device cells (both drawings of every instance) |
 
 `make mutants` stays inside the 3 core-minutes set for it in `make test`
-(1.7 core-minutes); a mutant that survives runs the whole suite (about 12
+(1.8 core-minutes); a mutant that survives runs the whole suite (about 12
 core s), so a survivor costs more than a catch.
+
+The primitive benches take about 4.7 core-minutes of the plan's 10 (section
+5). The diffpair bench's offset was first read from one DC sweep of 1201
+points, about 20 s a run on the extracted cells (about 17 core-minutes for
+its 49 runs); a coarse sweep that brackets the balance point and a fine one
+that reads it give the same figures in about 3 s a run.
 
 The device table (`make devices`, not in CI: tests/devices.test holds two of
 its points against ngspice) took 26.65 s wall, 43.39 core s: 9 ngspice runs
