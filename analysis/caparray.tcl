@@ -71,13 +71,7 @@ dict set carr drawn {top {m4_a 545.5593 m4_p 373.690 m3_a 1.9304 m3_p 11.680}
 # is never widened by its rounding).
 dict set carr ratio_digits 6
 
-proc cav {args} {
-    global carr
-    if {![dict exists $carr {*}$args]} { error "input carr/[join $args /] is missing" }
-    set v [dict get $carr {*}$args]
-    if {![string is double -strict $v]} { error "input carr/[join $args /] is not a number: '$v'" }
-    return $v
-}
+proc cav {args} { global carr; return [input_number $carr carr/ $args] }
 
 # ---- the unit ---------------------------------------------------------------
 

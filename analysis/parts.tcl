@@ -69,13 +69,7 @@ dict set parts rout {vds_far 1.0 other_frac 0.5}
 # the bottom device keeps |Vds| 0.325 V at its own edge, the cascode the rest.
 dict set parts edge {lo 0.65 hi 2.65 vds_bot 0.325}
 
-proc pav {args} {
-    global parts
-    if {![dict exists $parts {*}$args]} { error "input parts/[join $args /] is missing" }
-    set v [dict get $parts {*}$args]
-    if {![string is double -strict $v]} { error "input parts/[join $args /] is not a number: '$v'" }
-    return $v
-}
+proc pav {args} { global parts; return [input_number $parts parts/ $args] }
 proc pas {args} {
     global parts
     if {![dict exists $parts {*}$args]} { error "input parts/[join $args /] is missing" }

@@ -139,13 +139,7 @@ proc devdata {corner type l vds gmid fig} {
     return [device_data $::devices $corner $type $l $vds $gmid $fig]
 }
 
-proc sv {args} {
-    global sha
-    if {![dict exists $sha {*}$args]} { error "input sha/[join $args /] is missing" }
-    set v [dict get $sha {*}$args]
-    if {![string is double -strict $v]} { error "input sha/[join $args /] is not a number: '$v'" }
-    return $v
-}
+proc sv {args} { global sha; return [input_number $sha sha/ $args] }
 
 # Boltzmann's kT (J) at temp_c.
 proc kt {temp_c} { return [expr {[num const k]*($temp_c + 273.15)}] }

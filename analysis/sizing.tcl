@@ -153,9 +153,17 @@ dict set in bin tgate_min,p {model phv_model.49 lmin 5e-7 lmax 6e-7 wmin 4.2e-7 
 # The number at a path in the input dict; stops on a missing or garbled one.
 proc num {args} {
     global in
-    if {![dict exists $in {*}$args]} { error "input [join $args /] is missing" }
-    set v [dict get $in {*}$args]
-    if {![string is double -strict $v]} { error "input [join $args /] is not a number: '$v'" }
+    return [input_number $in "" $args]
+}
+
+# The number at PATH in the input dict D, named PREFIX/PATH in a message: a
+# missing or garbled one stops the script (num here; sv, cav, pav of
+# analysis/sha.tcl, caparray.tcl and parts.tcl).
+proc input_number {d prefix path} {
+    set name "$prefix[join $path /]"
+    if {![dict exists $d {*}$path]} { error "input $name is missing" }
+    set v [dict get $d {*}$path]
+    if {![string is double -strict $v]} { error "input $name is not a number: '$v'" }
     return $v
 }
 
