@@ -7,7 +7,8 @@
 #              (90.7 um), common centroid; ports d1 d2 g1 g2 tail vdd.
 #   diffpair_n another size, nfet 2.0 um x 4 fingers a side; d1 d2 g1 g2 tail vss.
 #   mirror_n   the RFC's n mirror 1 : K = 3, wide-swing cascode, nfet unit
-#              7.265 um (output 21.8 um, the n source); iref out vc vss.
+#              7.265 um x 0.5 um (output 21.8 um, the n source), cascode
+#              fingers 13.70 um x 0.8 um; iref out vc vss.
 #   mirror_p   the output branch's p source and cascode 1 : 4, pfet unit
 #              9.05 um (output 36.2 um); iref out vc vdd.
 #   mirror_n2, mirror_p2  other sizes, 1 : 2, unit 2.0 um, L 1.0 um, cascode.

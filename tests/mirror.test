@@ -27,7 +27,7 @@ source lib/nutcap/mirror.tcl
 
 # The four cells' arguments (layout/mirror_*.tcl).
 set ::mr_cells {
-    mirror_n  {type n w 7.265 l 0.5 k 3}
+    mirror_n  {type n w 7.265 l 0.5 wc 13.70 lc 0.8 k 3}
     mirror_p  {type p w 9.05 l 0.5 k 4}
     mirror_n2 {type n w 2.0 l 1.0 k 2}
     mirror_p2 {type p w 2.0 l 1.0 k 2}
@@ -63,6 +63,17 @@ test mirror-ratio {a ratio the pattern cannot take (1, 0, 2.5, a word) is refuse
     }
     lappend r [llength $magic::painted]
 } -result {1 1 1 1 1 1 1 1 0}
+test mirror-cascode-size {the cascode row's own size: lc off the grid, under poly.13, or wc under difftap.2 is refused, and so is wc or lc with cascode 0; nothing painted} -setup {
+    magic::reset
+} -body {
+    set r {}
+    foreach a {{lc 0.8025} {lc 0.495} {wc 0.415} {cascode 0 lc 0.8}} {
+        lappend r [catch {nutcap::mirror [dict merge {type n w 2.0 l 0.5 k 2} $a]} m]
+    }
+    lappend r [string match "*lc = 0.8025 um is off the 5 nm grid*" [lindex [list [catch {nutcap::mirror type n w 2.0 l 0.5 lc 0.8025 k 2} m] $m] 1]]
+    lappend r [llength $magic::painted]
+} -result {1 1 1 1 1 0}
+
 test mirror-args {an unknown type, a cascode flag or a dummy count out of range is refused} -body {
     set r {}
     foreach a {{type q} {cascode 2} {dummies 0} {dummies one}} {
@@ -89,19 +100,24 @@ proc mr_build {cell} {
     return $::mr($cell)
 }
 
-test mirror-centroid {in each row of each cell the output's gates have their centroid on the reference's gate (within one 5 nm step), and every finger the proc reports stands on a painted gate of length l} -body {
+test mirror-centroid {in each row of each cell the output's gates have their centroid on the reference's gate (within one 5 nm step), and every finger the proc reports stands on a painted gate of its row's length (l, and lc in the cascode row)} -body {
     set out {}
     foreach {cell a} $::mr_cells {
         lassign [mr_build $cell] r painted
-        set l [dict get $a l]
-        # Painted gates: poly boxes l wide over the diffusion (the pads are wider).
-        set gx [lsort -real -unique [lmap p $painted {
-            lassign $p lay x1 y1 x2 y2
-            expr {$lay eq "poly" && abs($x2 - $x1 - $l) < 1e-6 && $y2 - $y1 > [dict get $a w] ? ($x1 + $x2) / 2.0 : [continue]}
-        }]]
         set rows [dict get $r rows]
         set ok [expr {[llength $rows] == 2}]
-        foreach row $rows {
+        set ngx 0
+        foreach row $rows q {{w l} {wc lc}} {
+            lassign $q qw ql
+            set l [dict get $a [expr {[dict exists $a $ql] ? $ql : "l"}]]
+            set w [dict get $a [expr {[dict exists $a $qw] ? $qw : "w"}]]
+            # Painted gates of this row: poly boxes l wide over a diffusion
+            # of w (the pads are wider, and shorter than w).
+            set gx [lsort -real -unique [lmap p $painted {
+                lassign $p lay x1 y1 x2 y2
+                expr {$lay eq "poly" && abs($x2 - $x1 - $l) < 1e-6 && $y2 - $y1 > $w ? ($x1 + $x2) / 2.0 : [continue]}
+            }]]
+            set ngx [expr {max($ngx, [llength $gx])}]
             set os [lmap f $row {expr {[lindex $f 0] eq "O" ? [lindex $f 1] : [continue]}}]
             set rs [lmap f $row {expr {[lindex $f 0] eq "R" ? [lindex $f 1] : [continue]}}]
             if {[llength $os] != [dict get $a k] || [llength $rs] != 1} { set ok 0; continue }
@@ -114,7 +130,7 @@ test mirror-centroid {in each row of each cell the output's gates have their cen
             }
         }
         # Every painted gate is one the proc reports (two rows).
-        lappend out $cell $ok [expr {[llength $gx] == [llength [lindex $rows 0]]}]
+        lappend out $cell $ok [expr {$ngx == [llength [lindex $rows 0]]}]
     }
     set out
 } -result {mirror_n 1 1 mirror_p 1 1 mirror_n2 1 1 mirror_p2 1 1}
@@ -135,7 +151,7 @@ test mirror-ongrid {every painted box, label and returned pin lies on the 5 nm g
     set out
 } -result {mirror_n 1 0 {1.000 2.000} mirror_p 1 0 {1.000 2.000} mirror_n2 1 0 {1.000 2.000} mirror_p2 1 0 {1.000 2.000}}
 
-test mirror-devices {mirror_n's fingers: 1 + 3 on iref (bottom), 1 + 3 on vc (cascode), the reference's and the output's on their own nets; 14 off fingers on vss} -body {
+test mirror-devices {mirror_n's fingers: 1 + 3 on iref (bottom, 7.265 um x 0.5 um), 1 + 3 on vc (cascode, 13.70 um x 0.8 um), the reference's and the output's on their own nets; 14 off fingers on vss} -body {
     lassign [mr_build mirror_n] r
     set c {}
     foreach d [dict get $r devices] {
@@ -145,7 +161,7 @@ test mirror-devices {mirror_n's fingers: 1 + 3 on iref (bottom), 1 + 3 on vc (ca
     set on {}
     dict for {k n} $c { if {[lindex $k 1] ne "vss"} { lappend on $k $n } else { dict incr on off $n } }
     lsort -stride 2 -index 0 $on
-} -result {{n iref vss xo 7.265 0.5} 3 {n iref vss xr 7.265 0.5} 1 {n vc iref xr 7.265 0.5} 1 {n vc out xo 7.265 0.5} 3 off 14}
+} -result {{n iref vss xo 7.265 0.5} 3 {n iref vss xr 7.265 0.5} 1 {n vc iref xr 13.70 0.8} 1 {n vc out xo 13.70 0.8} 3 off 14}
 
 test mirror-labels {the mirror labels iref, out, vc and the ring's net, once each} -body {
     lmap cell {mirror_n mirror_p} {
@@ -199,7 +215,7 @@ test mirror-ring-deleted {mirror_n.mag with its p tap ring deleted (tap, contact
 } -result {1 {{mirror_n: MISSING ring mirror_ring}}}
 
 # ---- in Magic: mirror_n built, Magic's full DRC, extracted ----
-test mirror-magic {mirror_n (1 : 3, 7.265 um x 0.5 um): Magic's full DRC finds no error; the extraction gives the reference's finger and the output's 3 on their nets in both rows, each 7.265 um x 0.5 um} -body {
+test mirror-magic {mirror_n (1 : 3, bottom 7.265 um x 0.5 um, cascode 13.70 um x 0.8 um): Magic's full DRC finds no error; the extraction gives the reference's finger and the output's 3 on their nets in both rows, each at its row's size} -body {
     set dir [file join [pwd] build/tests/mirror/magic]
     file delete -force $dir
     file mkdir $dir
@@ -208,7 +224,7 @@ test mirror-magic {mirror_n (1 : 3, 7.265 um x 0.5 um): Magic's full DRC finds n
     puts $f [string map [list @ROOT@ [pwd] @DIR@ $dir] {
         source @ROOT@/lib/nutcap/nutcap.tcl
         nutcap::begin mirror_n
-        nutcap::mirror type n w 7.265 l 0.5 k 3
+        nutcap::mirror type n w 7.265 l 0.5 wc 13.70 lc 0.8 k 3
         # Extracted before finish: after its gds write (or a DRC style
         # loaded), Magic 8.3.629 extracts no nfet in the same session.
         set here [pwd]
@@ -257,4 +273,4 @@ test mirror-magic {mirror_n (1 : 3, 7.265 um x 0.5 um): Magic's full DRC finds n
         dict incr c "$g [join $ds /] $b [format %.3f $w] [format %.2f $l]"
     }
     list $drc [expr {$xr ne "" && $xo ne "" && $xr ne $xo}] [lsort -stride 2 -index 0 $c]
-} -result {drc=0 1 {{iref vss/xo vss 7.265 0.50} 3 {iref vss/xr vss 7.265 0.50} 1 off 14 {vc iref/xr vss 7.265 0.50} 1 {vc out/xo vss 7.265 0.50} 3}}
+} -result {drc=0 1 {{iref vss/xo vss 7.265 0.50} 3 {iref vss/xr vss 7.265 0.50} 1 off 14 {vc iref/xr vss 13.700 0.80} 1 {vc out/xo vss 13.700 0.80} 3}}

@@ -6,12 +6,13 @@ V {}
 S {}
 E {}
 T {mirror_n: the n current mirror of the op-amp's recycling folded cascode, 1 : K = 3, wide-swing cascode.
-Unit finger W = 7.265 um, L = 0.5 um (nf = 1, m = fingers); the reference 1 finger (M1, M3), the output 3 (M2, M4).
+Bottom row (M1, M2): unit finger W = 7.265 um, L = 0.5 um (nf = 1, m = fingers); the reference 1 finger (M1, M3), the output 3 (M2, M4).
+Cascode row (M3, M4): W = 13.70 um, L = 0.8 um: a higher gm ro holds the ratio with out at 2.65 V (doc/attempts/mirror_n_ratio_3.md); its width keeps gm/Id 6 S/A at 50 uA a finger.
 Wide-swing cascode ("Analog Integrated Circuit Design", Johns and Martin, 1997, section 6.3.1): the bottom gates (M1, M2) on iref,
 the drain of the reference cascode M3; the cascodes' gates (M3, M4) on vc; xr and xo the bottom drains.
 Each row, left to right: D O O S R S S S S O D (O output, R reference, S separator, D end dummy; lib/nutcap/mirror.tcl).
 MD*: the separators and end dummies whose source and drain are two nets, gate on vss (off); those on one net are
-shorted and left out here, as LVS drops them.} 40 -720 0 0 0.25 0.25 {}
+shorted and left out here, as LVS drops them.  MD1, MD2 in the bottom row; MD3 to MD6 in the cascode row, at its size.} 40 -720 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 60 -560 0 0 {name=p1 lab=iref}
 C {devices/iopin.sym} 60 -530 0 0 {name=p2 lab=out}
 C {devices/ipin.sym} 80 -500 0 0 {name=p3 lab=vc}
@@ -19,8 +20,8 @@ C {devices/iopin.sym} 60 -470 0 0 {name=p4 lab=vss}
 T {reference} 230 -460 0 0 0.3 0.3 {}
 T {output} 430 -460 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 260 -380 0 0 {name=M3
-L=0.5
-W=7.265
+L=0.8
+W=13.70
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -55,8 +56,8 @@ C {devices/lab_pin.sym} 240 -260 0 0 {name=l6 lab=iref}
 C {devices/lab_pin.sym} 280 -230 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 280 -260 0 1 {name=l8 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 460 -380 0 0 {name=M4
-L=0.5
-W=7.265
+L=0.8
+W=13.70
 nf=1
 mult=3
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -95,7 +96,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 -380 0 0 {name=MD1
 L=0.5
 W=7.265
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -113,7 +114,7 @@ C {sky130_fd_pr/nfet_g5v0d10v5.sym} 660 -260 0 0 {name=MD2
 L=0.5
 W=7.265
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -128,8 +129,8 @@ C {devices/lab_pin.sym} 640 -260 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 680 -230 0 1 {name=l23 lab=xo}
 C {devices/lab_pin.sym} 680 -260 0 1 {name=l24 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 -380 0 0 {name=MD3
-L=0.5
-W=7.265
+L=0.8
+W=13.70
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,8 +147,8 @@ C {devices/lab_pin.sym} 840 -380 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 880 -350 0 1 {name=l27 lab=vss}
 C {devices/lab_pin.sym} 880 -380 0 1 {name=l28 lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 860 -260 0 0 {name=MD4
-L=0.5
-W=7.265
+L=0.8
+W=13.70
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,3 +164,39 @@ C {devices/lab_pin.sym} 880 -290 0 1 {name=l29 lab=iref}
 C {devices/lab_pin.sym} 840 -260 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 880 -230 0 1 {name=l31 lab=out}
 C {devices/lab_pin.sym} 880 -260 0 1 {name=l32 lab=vss}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 -380 0 0 {name=MD5
+L=0.8
+W=13.70
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1060 -260 0 0 {name=MD6
+L=0.8
+W=13.70
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_g5v0d10v5
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1080 -410 0 1 {name=l33 lab=vss}
+C {devices/lab_pin.sym} 1040 -380 0 0 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 1080 -350 0 1 {name=l35 lab=xr}
+C {devices/lab_pin.sym} 1080 -380 0 1 {name=l36 lab=vss}
+C {devices/lab_pin.sym} 1080 -290 0 1 {name=l37 lab=vss}
+C {devices/lab_pin.sym} 1040 -260 0 0 {name=l38 lab=vss}
+C {devices/lab_pin.sym} 1080 -230 0 1 {name=l39 lab=xo}
+C {devices/lab_pin.sym} 1080 -260 0 1 {name=l40 lab=vss}

@@ -1,5 +1,5 @@
 # Structure intent of mirror_n (xschem/mirror_n.sch): 1 : 3 wide-swing cascode mirror,
-# unit finger 7.265 um x 0.5 um.  Written by hand from the schematic, never by a
+# bottom row fingers 7.265 um x 0.5 um, cascode row 13.70 um x 0.8 um.  Written by hand from the schematic, never by a
 # layout script; read by checks/structure.tcl (make check-structure), whose
 # head says the commands.
 #

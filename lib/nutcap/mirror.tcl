@@ -28,6 +28,15 @@
 # reference or output finger over its own, so that a bottom drain and the
 # cascode source over it are one diffusion column: the internal nets xr and
 # xo run straight up in met1 to two met2 buses that both rows share.
+# With a cascode of its own length (lc not l) the two rows' gate pitches
+# differ and their columns no longer stand one over the other, so the rows
+# keep their straps apart: the bottom row's buses (vss, xo, xr) and the
+# cascode row's (vss, iref, out, xo, xr) meet only on the xr bus, painted
+# on one box by both; a met1 strap of either row then crosses no bus of the
+# other's (the xo buses lie m2.2 from the xr bus on either side, m1.2 apart
+# for the straps that end on them), and a met3 jumper on two via2 joins the
+# two xo buses across the xr bus, over a bottom gate clear of every column.
+# Each row's vss bus reaches the ring through its end dummies' ties.
 # Every end of a row holds `dummies` end dummies tied off (gate and outer
 # diffusion) to the ring's net.  Separators and dummies whose two sides are
 # one net are shorted; the others are off devices across two nets, and the
@@ -44,6 +53,9 @@
 # Arguments (a dict, lengths in um):
 #   type     n | p
 #   w l      unit finger width and gate length
+#   wc lc    the cascode row's finger width and gate length (default w, l):
+#            a longer cascode for a higher gm ro, its width scaled to keep
+#            the cascode's gm/Id (and so its Vgs) at the unit's current
 #   k        output fingers a reference finger (an integer, 2 or more)
 #   cascode  1 (default) | 0
 #   dummies  end dummies a row end (default 1, at least 1)
@@ -147,17 +159,28 @@ proc nutcap::mirror {args} {
     }
     dict with p {}
     if {$type ni {n p}} { error "nutcap::mirror: type must be n or p, not '$type'" }
-    foreach {q v} [list w $w l $l x $x y $y] {
+    if {![dict exists $p wc]} { set wc $w }
+    if {![dict exists $p lc]} { set lc $l }
+    foreach {q v} [list w $w l $l wc $wc lc $lc x $x y $y] {
         if {![string is double -strict $v]} { error "nutcap::mirror: $q '$v' is not a length in um" }
         if {[catch {ongrid $v}]} { error "nutcap::mirror: $q = $v um is off the 5 nm grid (x.1b)" }
     }
-    if {$w < [rule difftap.2] - 1e-9} {
-        error "nutcap::mirror: finger width w = $w um is under the minimum [rule difftap.2] um (difftap.2)"
+    foreach {q v} [list w $w wc $wc] {
+        if {$v < [rule difftap.2] - 1e-9} {
+            error "nutcap::mirror: finger width $q = $v um is under the minimum [rule difftap.2] um (difftap.2)"
+        }
     }
-    if {$l < [rule poly.13] - 1e-9} {
-        error "nutcap::mirror: gate length l = $l um is under the 5 V minimum [rule poly.13] um (poly.13)"
+    foreach {q v} [list l $l lc $lc] {
+        if {$v < [rule poly.13] - 1e-9} {
+            error "nutcap::mirror: gate length $q = $v um is under the 5 V minimum [rule poly.13] um (poly.13)"
+        }
     }
     if {$cascode ni {0 1}} { error "nutcap::mirror: cascode must be 0 or 1, not '$cascode'" }
+    if {!$cascode && ($wc != $w || $lc != $l)} {
+        error "nutcap::mirror: wc and lc size the cascode row: cascode 0 has none"
+    }
+    # The rows' columns stand one over the other only at one gate pitch.
+    set apart [expr {$cascode && $lc != $l}]
     if {![string is integer -strict $dummies] || $dummies < 1} {
         error "nutcap::mirror: dummies '$dummies': at least one tied-off end dummy a row end"
     }
@@ -176,8 +199,13 @@ proc nutcap::mirror {args} {
     set cgates [lmap s $slots {expr {$s eq "S" ? $tie : "vc"}}]
     # Buses nearest the row first: bottom row upwards, cascode row downwards;
     # from the bottom up the middle band holds tie, xo, xr, out, iref, each
-    # row's copy of a shared bus painted on the same box.
-    if {$cascode} {
+    # row's copy of a shared bus painted on the same box; with the rows
+    # apart tie, xo, xr, xo, out, iref, tie, xr the only shared one.
+    if {$cascode && $apart} {
+        set bbus [list $tie xo xr]
+        set cbus [list $tie iref out xo xr]
+        set shared xr
+    } elseif {$cascode} {
         set bbus [list $tie xo xr]
         set cbus [list iref out xr xo $tie]
         set shared xo
@@ -187,7 +215,7 @@ proc nutcap::mirror {args} {
     }
     set brow [dict create type $type w $w l $l gates $bgates sd $bsd buses $bbus \
                   gside down dummies $dummies tie $tie]
-    set crow [dict create type $type w $w l $l gates $cgates sd $csd buses $cbus \
+    set crow [dict create type $type w $wc l $lc gates $cgates sd $csd buses $cbus \
                   gside up dummies $dummies tie $tie]
 
     # Dry runs: the bottom row at 0 0, the cascode row with its shared bus
@@ -287,18 +315,54 @@ proc nutcap::mirror {args} {
     dict lappend pins out $ob
 
     # The gate centres of each row (mosrow: the first gate starts at
-    # licon.5c + licon.1 + licon.11 from the diffusion's left end).
-    set pitch [expr {$l + 2 * [rule licon.11] + [rule licon.1]}]
+    # licon.5c + licon.1 + licon.11 from the diffusion's left end), and the
+    # centres of its contact columns (licon.5c + k pitch + licon.1 / 2).
     set g0 [expr {$ox + [rule licon.5c] + [rule licon.1] + [rule licon.11]}]
     set roles [concat [lrepeat $dummies D] $slots [lrepeat $dummies D]]
     set rowlist {}
-    foreach r $rowsets {
+    set cols {}
+    foreach r $rowsets rl [lrange [list $l $lc] 0 [llength $rowsets]-1] {
+        set pitch [expr {$rl + 2 * [rule licon.11] + [rule licon.1]}]
         set i 0
         lappend rowlist [lmap role $roles {
-            set xc [mid [ongrid [expr {$g0 + $i * $pitch}]] $l]
+            set xc [mid [ongrid [expr {$g0 + $i * $pitch}]] $rl]
             incr i
             list $role $xc
         }]
+        for {set k 0} {$k <= [llength $roles]} {incr k} {
+            lappend cols [mid [ongrid [expr {$ox + [rule licon.5c] + $k * $pitch}]] [rule licon.1]]
+        }
+    }
+
+    # The rows apart: the met3 jumper that joins the two xo buses, over the
+    # bottom gate nearest the row's middle whose via2 stands on no column's
+    # via1 (their centres at least half of each apart).
+    if {$apart} {
+        set v1c [drawn via1]
+        set gxs [lmap g [lindex $rowlist 0] {lindex $g 1}]
+        set xm [expr {([lindex $gxs 0] + [lindex $gxs end]) / 2.0}]
+        set gxs [lsort -real -command [list apply {{xm a b} {
+            expr {abs($a - $xm) < abs($b - $xm) ? -1 : abs($a - $xm) > abs($b - $xm) ? 1 : 0}}} $xm] $gxs]
+        set jx {}
+        foreach g $gxs {
+            set clear 1
+            foreach c $cols {
+                if {abs($g - $c) < ($v1c + $v2) / 2.0 - 1e-9} { set clear 0; break }
+            }
+            if {$clear} { set jx $g; break }
+        }
+        if {$jx eq ""} { error "nutcap::mirror: no bottom gate clear of the columns for the xo jumper" }
+        lassign [span $jx $v2] vx1 vx2
+        set ys {}
+        foreach r $rowsets {
+            lassign [dict get $r buses xo] lay - b1 - b2
+            lassign [span [mid $b1 [expr {$b2 - $b1}]] $v2] vy1 vy2
+            paint via2 $vx1 $vy1 $vx2 $vy2
+            lappend ys $vy1 $vy2
+        }
+        lassign [span $jx [gridup [expr {$v2 + 2 * [rule m3.4]}]]] jx1 jx2
+        paint metal3 $jx1 [expr {[tcl::mathfunc::min {*}$ys] - [rule m3.4]}] \
+            $jx2 [expr {[tcl::mathfunc::max {*}$ys] + [rule m3.4]}]
     }
 
     set devices [concat {*}[lmap r $rowsets {dict get $r devices}]]

@@ -59,7 +59,7 @@ A mistake the tests let through (a survivor) stands in `signoff/pending` as
 | `nutcap::mimcap` | w, l | one cap_mim_m3_1, bottom on met3, top on met4 |
 | `nutcap::caparray` | w, l (the unit), units (4), x, y | Cin and Cfb of both sides, four units each, in a 4 x 4 common-centroid pattern with a ring of 20 dummy units on vss; top plates on met4, bottom plates to met3 buses through met2 tracks of equal length |
 | `nutcap::diffpair` | type, w, l, nf (a side), dummies, x, y | a common-centroid pair on one row of two shared-diffusion segments (ABBA, then the same with A and B swapped), equal gate and drain routing, tied-off end dummies, one ring |
-| `nutcap::mirror` | type, w, l, ratio k, cascode, dummies, x, y | a 1 : k wide-swing cascode mirror, the output's fingers centred on the reference's, a cascode row above, tied-off end dummies and off separators, one ring |
+| `nutcap::mirror` | type, w, l, ratio k, cascode, wc, lc (the cascode row's finger, default w, l), dummies, x, y | a 1 : k wide-swing cascode mirror, the output's fingers centred on the reference's, a cascode row above, tied-off end dummies and off separators, one ring |
 
 Each proc paints into Magic's edit cell and returns a dict of its pins
 (net -> layer and box, in um) and its bounding box. Every box lies on the
@@ -79,7 +79,7 @@ doc/caparray.md), `diffpair` (the op-amp's PMOS input pair, 10 fingers of 9.07 u
 side) and `diffpair_n` (bench: gm at the bias current, offset over corners and
 40 samples), `mirror_n` (1 : 3), `mirror_p` (1 : 4), `mirror_n2` and
 `mirror_p2` (1 : 2; bench: ratio error and output resistance at the swing
-edges; mirror_n's ratio at 2.65 V is open), `mimcap_100f` (6.9 x 6.9 um) and
+edges; mirror_n's cascode row 13.70 x 0.8 um: doc/attempts/mirror_n_ratio_3.md), `mimcap_100f` (6.9 x 6.9 um) and
 `mimcap_400f` (14 x 14 um), with the tgate bench (Ron over 0.65 to 2.65 V,
 charge left on 0.4 pF, tracking) and the mimcap bench (C and plate
 parasitics), at tt, ss and ff, each at -40, 27 and 125 C. Its limits come from
