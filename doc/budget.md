@@ -4,8 +4,9 @@ Architecture, section 5 (and design review R13): each bench's cost is
 budgeted from its device count and time points, and the measured cost goes
 here with the command that measured it. Times are wall and core seconds
 (user + system) from `/usr/bin/time -f %e,%U,%S`, measured on an 8-core
-machine at the commit that holds this table (after the diffpair and mirror
-cells and their benches), each command alone unless the row says otherwise.
+machine at commit ddc5a7f (the diffpair and mirror cells and their benches;
+mirror_n's longer cascode row came after and is not in these times), each
+command alone unless the row says otherwise.
 
 | step | command | wall s | core s | size |
 |---|---|---|---|---|
