@@ -9,8 +9,10 @@ XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 # Cells signed off in signoff/primitives.toml.
 CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_100f mimcap_400f caparray mirror_n mirror_p mirror_n2 mirror_p2 diffpair diffpair_n
+# Cells of signoff/opamp.toml: netlists only until their layout (the next step).
+OPAMP_CELLS = ota cmfb opamp
 # Benches written from xschem/bench/BENCH.sch.
-BENCHES = tgate mimcap caparray diffpair mirror
+BENCHES = tgate mimcap caparray diffpair mirror ac swing slew cmfb output_cm ota_noise power offset
 
 .PHONY: all views netlist layout devices sizing area check-structure test tests signoff mutants clean
 
@@ -41,7 +43,7 @@ endef
 # signoff's rebuilt check holds the committed ones equal to the fresh ones.
 views: build/doc/sizing.md
 	mkdir -p $$HOME/.xschem build/netlist build/benches
-	@set -e; for c in $(CELLS); do \
+	@set -e; for c in $(CELLS) $(OPAMP_CELLS); do \
 	$(call xschem_netlist,xschem/$$c.sch,build/netlist,$$c,; set top_is_subckt 1); \
 	  grep -q "^\.subckt $$c " build/netlist/$$c.spice; \
 	done
@@ -51,7 +53,7 @@ views: build/doc/sizing.md
 
 netlist: views
 	mkdir -p netlist benches
-	cp $(CELLS:%=build/netlist/%.spice) netlist/
+	cp $(CELLS:%=build/netlist/%.spice) $(OPAMP_CELLS:%=build/netlist/%.spice) netlist/
 	cp $(BENCHES:%=build/benches/%.spice) benches/
 
 # ---- devices: the gm/Id table of the 5 V devices (analysis/devices.tcl) ----
@@ -75,7 +77,7 @@ build/devices/%.log: analysis/devices.spice
 # ---- sizing: the hand analysis writes doc/sizing.md (generated, committed) ----
 # build/doc/sizing.md is the fresh one (`make views`); signoff's rebuilt check
 # in signoff/sha.toml holds doc/sizing.md equal to it.
-ANALYSIS = analysis/sizing.tcl analysis/sha.tcl analysis/devices.tcl analysis/devdata.tcl analysis/caparray.tcl analysis/parts.tcl
+ANALYSIS = analysis/sizing.tcl analysis/sha.tcl analysis/devices.tcl analysis/devdata.tcl analysis/caparray.tcl analysis/parts.tcl analysis/opamp.tcl
 
 build/doc/sizing.md: $(ANALYSIS)
 	mkdir -p build/doc
@@ -122,7 +124,7 @@ check-structure: layout
 # core-minutes set for it, so `make test` runs it.
 # signoff's last line is the verdict: SIGNOFF PASS is signed off; OPEN means
 # all that failed stands in signoff/pending; FAIL or ERROR fails the target.
-CONFIGS = primitives sha
+CONFIGS = primitives opamp sha
 
 tests:
 	tclsh tests/all.tcl

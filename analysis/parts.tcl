@@ -3,8 +3,13 @@
 # architecture, sections 2, 3 and 4), set from the hand analysis before any
 # simulated value, each printed with its reason.  The cells (doc/sizing.md,
 # sha_w_um; L 0.5 um):
-#   diffpair   the op-amp's input pair, pfet 9.07 um x 10 fingers a side
-#              (90.7 um), common centroid; ports d1 d2 g1 g2 tail vdd.
+#   diffpair   half of the op-amp's input pair, pfet 11.335 um x 4 fingers a
+#              side (45.34 um, half of sha.tcl's input device w_in 90.7 um),
+#              common centroid; ports d1 d2 g1 g2 tail vdd.  The recycling
+#              folded cascode splits each input device in two equal halves
+#              (M1a, M1b; "The Recycling Folded Cascode", Assaad and
+#              Silva-Martinez): the op-amp places two diffpairs.  4 fingers,
+#              not 5: the pattern holds an even count a side (see pair).
 #   diffpair_n another size, nfet 2.0 um x 4 fingers a side; d1 d2 g1 g2 tail vss.
 #   mirror_n   the RFC's n mirror 1 : K = 3, wide-swing cascode, nfet unit
 #              7.265 um x 0.5 um (output 21.8 um, the n source), cascode
@@ -32,7 +37,15 @@
 # its mismatch block), and the gm/Id (S/A) at which the bias is set at
 # ss 125 C (diffpair: sha.tcl's gmid_in at its own current; diffpair_n: its
 # current is set here, at the same gm/Id from the table).
-dict set parts pair {w 9.07 l 0.5 nf 10 avt 12.0e-3}
+# diffpair is one RFC half, w_in / 2 = 45.33 um a side.  nutcap::diffpair
+# draws each side as nf/2 fingers in each of its two segments, so nf is
+# even: at an odd nf a segment holds one finger more of one side and the
+# swap no longer puts both sides' centroids on the row's centre.  nf 4 (the
+# pattern diffpair_n is signed off with) of 11.335 um = 45.34 um: each
+# segment ABBA is itself common centroid, and with the swapped segment a
+# quadratic gradient along the row cancels too (both sides' second moments
+# equal), which nf 6 would not give.
+dict set parts pair {w 11.335 l 0.5 nf 4 avt 12.0e-3}
 dict set parts pair_n {w 2.0 l 0.5 nf 4 avt 8.2e-3 gmid 10}
 
 # The gm row's margin under the hand's figure: the hand analysis is held to
@@ -105,9 +118,13 @@ proc parts_design {} {
 
 # ---- the pairs ----------------------------------------------------------------
 
-# Bias and gm of a pair.  diffpair: the op-amp's input device current
-# iin = I_T/2 (sha.tcl, opamp), gm1 = gmid_in iin, the figure the RFC's
-# Gm = 2 gm1 and every settling figure take (1.0 mS at ss 125 C).
+# Bias and gm of a pair.  diffpair: one RFC half of the op-amp's input
+# device, which carries iin = I_T/2 (sha.tcl, opamp) in two equal halves
+# M1a, M1b of w_in/2 each ("The Recycling Folded Cascode", Assaad and
+# Silva-Martinez): the cell carries iin/2 = I_T/4 a side (50 uA) at the
+# input device's gm/Id, so its gm is gm1a = gm1/2 (0.5 mS at ss 125 C), the
+# figure the RFC's Gm = gm1a (1 + K) = 2 gm1 at K = 3 and every settling
+# figure take.
 # diffpair_n: Id = id_w (gm/Id 10 S/A, ss 125 C, |Vds| 1 V) x its width,
 # rounded to 0.1 uA.  The row: gm >= gm_hand (1 - margin) at every corner;
 # ss 125 C is the least gm/Id at a fixed current (the table: the least id_w
@@ -117,11 +134,13 @@ proc parts_design {} {
 proc pair_bias {which} {
     set ss [dict get [parts_design] ss]
     if {$which eq "pair"} {
-        set i [dict get $ss iin]
+        # The RFC half: half of the input device's current and width.
+        set i [expr {[dict get $ss iin]/2.0}]
         set g [sv opamp gmid_in]
         set w [expr {[pav pair w]*[pav pair nf]}]
-        if {abs($w - [dict get $ss w_in]) > 0.05} {
-            error "diffpair's width [format %.2f $w] um is not sha.tcl's input device ([format %.2f [dict get $ss w_in]] um)"
+        set wh [expr {[dict get $ss w_in]/2.0}]
+        if {abs($w - $wh) > 0.05} {
+            error "diffpair's width [format %.2f $w] um is not half of sha.tcl's input device ([format %.2f $wh] um, the RFC's half)"
         }
     } else {
         set g [pav pair_n gmid]

@@ -624,6 +624,10 @@ proc main {} {
             hold { check_max "Vdsat of the $t source at |Vds| 0.325 V, $corner" [devdata $corner $t [sv opamp l_out] 0.325 $g vdsat] 0.325 V }
         }
     }
+    # The op-amp's rows (analysis/opamp.tcl): their limits from the design
+    # above, each hand prediction beside its limit.
+    foreach x [opamp_rows $d] { row {*}$x }
+    hold { opamp_check $d }
     set ::sha_design $d
     puts [join $::table \n]
     if {[llength $::fails]} { error [join $::fails "\nsizing.tcl: "] }
@@ -641,6 +645,7 @@ proc write_md {path} {
     }
     set d $::sha_design
     set text [sha_markdown $d [sha_rows $d] [sha_verdicts $d]]
+    append text \n [opamp_markdown [concat [sha_rows $d] [opamp_rows $d]]]
     append text \n\n "## Exploration" \n\n
     append text "Every combination of the op-amp's choices, solved as above (least C for the noise, least current for the settling, or the current at the power row). The pick: least settling residual among those whose DC gain at the worse swing edge meets its share. The ten of least residual, and the pick:" \n\n
     append text "| gm/Id in | gm/Id src | gm/Id casc | L out um | boost | C pF | I_T uA | residual % | t to 0.05 % ns | A edge dB | A needed dB | noise uV | power mW |" \n
@@ -654,9 +659,9 @@ proc write_md {path} {
     set f [open $path w]; puts -nonewline $f $text; close $f
 }
 
-# The SHA's sizing, the device data it reads and the caparray's limits, from
-# the project's root.
-foreach f {analysis/devdata.tcl analysis/devices.tcl analysis/sha.tcl analysis/caparray.tcl analysis/parts.tcl} {
+# The SHA's sizing, the device data it reads, the caparray's, the parts'
+# and the op-amp's limits, from the project's root.
+foreach f {analysis/devdata.tcl analysis/devices.tcl analysis/sha.tcl analysis/caparray.tcl analysis/parts.tcl analysis/opamp.tcl} {
     if {![file exists $f]} {
         puts stderr "sizing.tcl: $f is missing (run from the project's root)"
         exit 1

@@ -16,8 +16,14 @@
 # id_w(L 0.8 um) = 7.265 x 8.861 / 4.699 = 13.70 um (the device table,
 # ss 125 C, |Vds| 1 V), so its Vgs stays the unit's and vc keeps the
 # bottom devices at their headroom.
+# fold: the net xo, between the output's bottom devices and their cascode.
+# In the recycling folded cascode the input half M1a joins the n source's
+# drain there (the folding node; analysis/sha.tcl, proc opamp), so the cell
+# brings it out: the label on the bottom row's xo bus (met2) that
+# nutcap::mirror returns.
 # Run from the project's root:  make layout  (Magic, sky130A).
 source lib/nutcap/nutcap.tcl
 nutcap::begin mirror_n
-nutcap::mirror type n w 7.265 l 0.5 wc 13.70 lc 0.8 k 3 cascode 1
-nutcap::finish mirror_n {iref out vc vss}
+set r [nutcap::mirror type n w 7.265 l 0.5 wc 13.70 lc 0.8 k 3 cascode 1]
+nutcap::label fold metal2 {*}[lrange [lindex [dict get $r pins xo] 0] 1 end]
+nutcap::finish mirror_n {iref out fold vc vss}

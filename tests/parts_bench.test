@@ -227,18 +227,19 @@ test partsbench-rows-take-limits {each diffpair and mirror row of primitives.tom
     set bad
 }} -result {}
 
-# The limits by hand: 4 sigma of sqrt 2 x 12.0 mV um / sqrt(90.7 x 0.5 um2)
-# (10.08 mV) under 2 x 1 % x 1 V (20 mV), less 2.5 sigma at the corners;
-# 1.0 mS less 10 %; the ratio from the gain margin printed.
+# The limits by hand: 4 sigma of sqrt 2 x 12.0 mV um / sqrt(45.34 x 0.5 um2)
+# (14.25 mV; diffpair is one half of the op-amp's input device, 4 x 11.335 um
+# a side) under 2 x 1 % x 1 V (20 mV), less 2.5 sigma at the corners;
+# 0.5 mS (10 S/A x 50 uA) less 10 %; the ratio from the gain margin printed.
 test partsbench-limits-by-hand {the offset, gm and ratio limits follow from the kit's term and the hand analysis} -body {partsbench::local {
-    set s [expr {sqrt(2.0)*12.0/sqrt(90.7*0.5)}]
+    set s [expr {sqrt(2.0)*12.0/sqrt(45.34*0.5)}]
     set mc [expr {min(4*$s, 20.0)}]
     lassign [partsbench::fig parts_gain_margin 4] need alo ahi mgdb
     set mg [expr {10**($mgdb/20.0)}]
     set e [expr {100*(1 - 1/$mg)*4.0/3.0}]
     list [expr {abs([partsbench::fig limit_diffpair_offset_mc_mv] - $mc) < 0.011}] \
          [expr {abs([partsbench::fig limit_diffpair_offset_mv] - ($mc - 2.5*$s)) < 0.011}] \
-         [expr {[partsbench::fig limit_diffpair_gm_ms] == 0.9}] \
+         [expr {[partsbench::fig limit_diffpair_gm_ms] == 0.45}] \
          [expr {abs([partsbench::fig limit_mirror_ratio_pct] - $e) < 0.02}]
 }} -result {1 1 1 1}
 

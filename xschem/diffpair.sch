@@ -5,9 +5,10 @@ K {}
 V {}
 S {}
 E {}
-T {diffpair: the op-amp's input pair (PMOS input of the recycling folded cascode).
-Each side 10 fingers of W = 9.07 um, L = 0.5 um (90.7 um, doc/sizing.md row sha_w_um), common centroid on one row of two segments.
-End dummies: 2 at each end of each segment, gate on vdd (off); the one beside an active finger shares its drain (d1 at the row's ends, d2 at the segments' inner ends),
+T {diffpair: one half of the op-amp's input pair (PMOS input of the recycling folded cascode, each input device split in two equal halves; the op-amp places two).
+Each side 4 fingers of W = 11.335 um, L = 0.5 um (45.34 um, half of doc/sizing.md row sha_w_um's 90.7 um), common centroid on one row of two segments, ABBA then BAAB
+(an even count a side: each segment holds half of each side's fingers, analysis/parts.tcl, pair).
+End dummies: 2 at each end of each segment, gate on vdd (off); the one beside an active finger shares its drain (d1 at both ends of the first segment, d2 at both ends of the second),
 the outer ones have source and drain on vdd. Body: the n-tap ring and nwell on vdd (Nutcap architecture, section 3: diffpair).} 40 -620 0 0 0.3 0.3 {}
 C {devices/opin.sym} 40 -440 0 0 {name=p1 lab=d1}
 C {devices/opin.sym} 40 -400 0 0 {name=p2 lab=d2}
@@ -19,9 +20,9 @@ T {side A} 240 -420 0 0 0.3 0.3 {}
 T {side B} 480 -420 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -320 0 0 {name=M1
 L=0.5
-W=9.07
+W=11.335
 nf=1
-mult=10
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -37,9 +38,9 @@ C {devices/lab_pin.sym} 320 -350 0 1 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 320 -320 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 540 -320 0 0 {name=M2
 L=0.5
-W=9.07
+W=11.335
 nf=1
-mult=10
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -57,7 +58,7 @@ T {end dummies beside d1} 240 -220 0 0 0.3 0.3 {}
 T {end dummies beside d2} 480 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 300 -120 0 0 {name=M3
 L=0.5
-W=9.07
+W=11.335
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -75,7 +76,7 @@ C {devices/lab_pin.sym} 320 -150 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 320 -120 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 540 -120 0 0 {name=M4
 L=0.5
-W=9.07
+W=11.335
 nf=1
 mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -94,7 +95,7 @@ C {devices/lab_pin.sym} 560 -120 0 1 {name=l16 lab=vdd}
 T {outer end dummies (all on vdd)} 720 -220 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 780 -120 0 0 {name=M5
 L=0.5
-W=9.07
+W=11.335
 nf=1
 mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"

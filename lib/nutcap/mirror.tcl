@@ -60,7 +60,8 @@
 #   cascode  1 (default) | 0
 #   dummies  end dummies a row end (default 1, at least 1)
 #   x y      lower-left corner of the bounding box (nwell included)
-# Returns a dict: pins (net -> boxes), bbox, devices ({type d g s w l} a
+# Returns a dict: pins (net -> boxes; with a cascode also xo, its met2
+# buses, unlabelled), bbox, devices ({type d g s w l} a
 # finger, dummies included), slots (the row's roles, O R S, without the end
 # dummies), rows (one list a row, bottom first, of {role xgate} a finger:
 # role O R S or D, xgate the gate's centre in um) and ring (its tap's outer
@@ -313,6 +314,14 @@ proc nutcap::mirror {args} {
     set ob [dict get $irow buses out]
     label out metal2 {*}[lrange $ob 1 end]
     dict lappend pins out $ob
+
+    # xo (with a cascode): the output's bottom drains and cascode sources, a
+    # met2 bus in each row (joined by the met3 jumper when the rows are
+    # apart), bottom row first; returned unlabelled, for a cell that brings
+    # the node out as a port (mirror_n's fold).
+    if {$cascode} {
+        foreach r $rowsets { dict lappend pins xo [dict get $r buses xo] }
+    }
 
     # The gate centres of each row (mosrow: the first gate starts at
     # licon.5c + licon.1 + licon.11 from the diffusion's left end), and the

@@ -56,9 +56,9 @@ C {devices/lab_pin.sym} 1080 -430 0 1 {name=l35 lab=dn2}
 C {devices/lab_pin.sym} 1080 -370 0 1 {name=l36 lab=offn}
 C {devices/lab_pin.sym} 1040 -420 0 0 {name=l37 lab=tailn}
 C {devices/lab_pin.sym} 1040 -380 0 0 {name=l38 lab=0}
-T {diffpair bench: gm and input offset of the pairs diffpair (the op-amp's input pair, pfet 10 x 9.07 um a side)
+T {diffpair bench: gm and input offset of the pairs diffpair (one RFC half of the op-amp's input pair, pfet 4 x 11.335 um a side)
 and diffpair_n (nfet 4 x 2.0 um a side), L 0.5 um (Nutcap architecture, sections 3 and 4).
-Each pair at its bias: an ideal tail current (diffpair 200 uA, 100 uA a side, the hand analysis's input device;
+Each pair at its bias: an ideal tail current (diffpair 100 uA, 50 uA a side, half of the hand analysis's input device;
 diffpair_n 43.6 uA, 21.8 uA a side, gm/Id 10 S/A at ss 125 C from the device table), the drains held
 |Vds| = 1 V from the tail by a VCVS (d = tail -+ 1 V), whose current is the drain current; gates at vcm +- vid/2.
 Limits: analysis/parts.tcl; rows: signoff/primitives.toml, bench diffpair.} 0 -900 0 0 0.3 0.3 {}
@@ -66,7 +66,7 @@ T {The cells are placed by name in the code block, in the port order of the cell
 (d1 d2 g1 g2 tail vdd; d1 d2 g1 g2 tail vss): the bench does not depend on where a symbol puts its pins.} 0 -680 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 -260 0 0 {name=control only_toplevel=true
 value="* Defaults for a standalone ngspice run; signoff's corner .params come after and win.
-.param vdd=3.3 vcm=1.65 itail_p=200u itail_n=43.6u
+.param vdd=3.3 vcm=1.65 itail_p=100u itail_n=43.6u
 * The pairs, by name (signoff supplies the extracted cells).  The p pair's
 * body is vdd (its n-tap ring and nwell); the n pair's is 0 (vss).
 xdp d1 d2 g1 g2 tail vdd diffpair

@@ -136,12 +136,14 @@ at ss 125 C for the other sizes (5.9, 2.7 uA).  vc of each cell: a diode-connect
 unit finger and current density, its source 0.325 V from the rail: its Vgs is the cascode's, so the bottom devices keep
 |Vds| 0.325 V at every corner and temperature.  Limits: analysis/parts.tcl; rows: signoff/primitives.toml, bench mirror.} 0 -900 0 0 0.3 0.3 {}
 T {The cells are placed by name in the code block, in the port order of the cell list
-(iref out vc vss; iref out vc vdd): the bench does not depend on where a symbol puts its pins.} 0 -680 0 0 0.25 0.25 {}
+(mirror_n: iref out fold vc vss; mirror_n2: iref out vc vss; mirror_p, mirror_p2: iref out vc vdd): the bench does not depend on where a symbol puts its pins.} 0 -680 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 -160 0 0 {name=control only_toplevel=true
 value="* Defaults for a standalone ngspice run; signoff's corner .params come after and win.
 .param vdd=3.3 vbot=0.325 iref_n=50u iref_p=25u iref_n2=5.9u iref_p2=2.7u
 * The mirrors, by name (signoff supplies the extracted cells).
-xmn iref_n out_n vc_n 0 mirror_n
+* mirror_n's fold (the output's bottom drain, where the op-amp's input half
+* joins) on a net of its own, fold_n, connected to nothing else.
+xmn iref_n out_n fold_n vc_n 0 mirror_n
 xmp iref_p out_p vc_p vdd mirror_p
 xmn2 iref_n2 out_n2 vc_n2 0 mirror_n2
 xmp2 iref_p2 out_p2 vc_p2 vdd mirror_p2

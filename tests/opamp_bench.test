@@ -1,0 +1,174 @@
+# Tests of the op-amp's benches (benches/*.spice of signoff/opamp.toml, run at
+# tt 27 C on the schematic netlists netlist/ota.spice and netlist/cmfb.spice,
+# the kit's models through tests/kit.lib):
+#   each row of signoff/opamp.toml carries the limit analysis/sizing.tcl
+#   prints for it (a missing or moved limit fails);
+#   the ac bench runs and prints its figures; started from an output common
+#   mode 0.75 V off (the servo's target ocms = 2.4 V), the CMFB has not
+#   settled after its 10 periods and the ac and output_cm benches stop with
+#   an error and a non-zero exit, printing no figure (design review R3);
+#   the loop-gain method of the ac and cmfb benches against a loop known in
+#   closed form (tests/opamp/loopgain.spice), and the noise bench's reading
+#   of ngspice's integrated noise against kT/C (tests/opamp/ktc.spice).
+# The ngspice logs go to build/tests/opamp/.
+
+namespace eval opampbench {
+    proc local {script} { return [uplevel #0 [list apply [list {} $script]]] }
+
+    proc readfile {path} {
+        if {![file readable $path]} { error "no file $path" }
+        set f [open $path]; set text [read $f]; close $f
+        return $text
+    }
+
+    # Run one deck in ngspice: {exit-code log-text}.  A missing tool is an error.
+    proc ngspice {path} {
+        if {[auto_execok ngspice] eq ""} { error "ngspice is not on the PATH" }
+        set log [file rootname $path].log
+        set rc [catch {exec ngspice -b $path >& $log}]
+        return [list $rc [readfile $log]]
+    }
+
+    # benches/NAME.spice on the op-amp's schematic netlists at tt 27 C, with
+    # `extra` .param lines after the deck's own defaults (as signoff's corner
+    # .params come): {exit-code log-text}.
+    proc bench {name {extra {}}} {
+        if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
+        set deck [readfile benches/$name.spice]
+        foreach c {ota cmfb} {
+            if {![file readable netlist/$c.spice]} { error "no netlist/$c.spice (make netlist)" }
+        }
+        if {![regexp -lineanchor {^\.param vdd=[^\n]*$} $deck line]} { error "benches/$name.spice has no .param defaults line" }
+        set deck [string map [list $line "$line\n$extra"] $deck]
+        set root $::nutcap_root
+        file mkdir build/tests/opamp
+        set path build/tests/opamp/${name}[expr {$extra eq {} ? {} : {_edit}}].spice
+        set f [open $path w]
+        puts $f "* $name bench on the schematic netlists, tt 27 C (tests/opamp_bench.test)"
+        puts $f ".lib $root/tests/kit.lib tt"
+        puts $f ".temp 27"
+        foreach c {ota cmfb} { puts $f ".include $root/netlist/$c.spice" }
+        puts -nonewline $f $deck
+        close $f
+        return [ngspice $path]
+    }
+
+    # Every 'name = number' of a log: name -> list of values; a value that is
+    # no number is an error.
+    proc figures {text} {
+        set d {}
+        foreach line [split $text \n] {
+            if {![regexp {^(\w+) = (\S+)$} [string trim $line] -> n v]} { continue }
+            if {![string is double -strict $v]} { error "'$n' printed no number: '$v'" }
+            dict lappend d $n $v
+        }
+        return $d
+    }
+
+    # The printed limits of sizing.tcl: name -> its first number.
+    proc limits {} {
+        if {[catch {exec tclsh analysis/sizing.tcl} out]} { error "sizing.tcl failed: $out" }
+        set d {}
+        foreach line [split $out \n] {
+            if {[regexp {^(limit_\w+)\s+= (\S+) } $line -> n v]} { dict set d $n $v }
+        }
+        return $d
+    }
+
+    # The rows of signoff/opamp.toml: name -> {figure min max samples}.
+    proc rows {} {
+        set text [readfile signoff/opamp.toml]
+        set d {}
+        foreach block [lrange [split [string map [list "\[\[spec\]\]" \x01] $text] \x01] 1 end] {
+            set r {min none max none samples 0}
+            foreach k {name figure min max samples} {
+                if {[regexp -lineanchor "^$k = \"?(\[^\"\\n\]*)\"?$" $block -> v]} { dict set r $k $v }
+            }
+            dict set d [dict get $r name] $r
+        }
+        return $d
+    }
+}
+
+# Each row: the printed limit, and min, max or both.
+set ::opampbench_want {
+    opamp_a0 limit_opamp_a0_db min
+    opamp_ugf limit_opamp_ugf_mhz min
+    opamp_pm limit_opamp_pm_deg min
+    opamp_a_hi limit_opamp_a_edge_db min
+    opamp_a_lo limit_opamp_a_edge_db min
+    opamp_sr limit_opamp_sr_v_us min
+    opamp_t01 limit_opamp_t01_ns max
+    cmfb_gain limit_cmfb_gain_db min
+    cmfb_ugf limit_cmfb_ugf_mhz min
+    cmfb_pm limit_cmfb_pm_deg min
+    opamp_output_cm limit_opamp_cm_mv both
+    opamp_noise limit_opamp_noise_uv max
+    opamp_power limit_opamp_power_mw max
+    opamp_offset limit_opamp_offset_mv both
+}
+
+test opampbench-rows-take-limits {each row of signoff/opamp.toml carries the limit sizing.tcl prints, and no row is left out} -body {opampbench::local {
+    set lim [opampbench::limits]
+    set rows [opampbench::rows]
+    set bad {}
+    foreach {row name kind} $::opampbench_want {
+        if {![dict exists $rows $row]} { lappend bad "$row: no row"; continue }
+        if {![dict exists $lim $name]} { lappend bad "$row: sizing.tcl prints no $name"; continue }
+        set v [dict get $lim $name]
+        set r [dict get $rows $row]
+        switch $kind {
+            min  { set ok [expr {[dict get $r min] ne "none" && abs([dict get $r min] - $v) < 1e-9 && [dict get $r max] eq "none"}] }
+            max  { set ok [expr {[dict get $r max] ne "none" && abs([dict get $r max] - $v) < 1e-9 && [dict get $r min] eq "none"}] }
+            both { set ok [expr {[dict get $r max] ne "none" && [dict get $r min] ne "none" && abs([dict get $r max] - $v) < 1e-9 && abs([dict get $r min] + $v) < 1e-9}] }
+        }
+        if {!$ok} { lappend bad "$row: [dict get $r min] .. [dict get $r max] against $name = $v ($kind)" }
+    }
+    if {[dict size $rows] != [llength $::opampbench_want]/3} { lappend bad "[dict size $rows] rows against [expr {[llength $::opampbench_want]/3}] known" }
+    set bad
+}} -result {}
+
+test opampbench-offset-samples {the offset row runs over 40 mismatch samples, the others at -40, 27 and 125 C} -body {opampbench::local {
+    set text [opampbench::readfile signoff/opamp.toml]
+    list [regexp {name = "opamp_offset"[^\[]*samples = 40} $text] \
+         [llength [regexp -all -inline {at = \{temp = \[-40, 27, 125\]\}} $text]]
+}} -result {1 13}
+
+test opampbench-ac-runs {the ac bench settles and prints its three figures at tt 27 C, each a number in range} -body {opampbench::local {
+    lassign [opampbench::bench ac] rc text
+    set d [opampbench::figures $text]
+    set out [list $rc]
+    foreach {n lo hi} {a0_db 40 100 ugf_mhz 20 2000 pm_deg 0 120} {
+        lappend out [expr {[dict exists $d $n] && [llength [dict get $d $n]] == 1
+                           && [lindex [dict get $d $n] 0] > $lo && [lindex [dict get $d $n] 0] < $hi}]
+    }
+    set out
+}} -result {0 1 1 1}
+
+test opampbench-unsettled-ac {started 0.75 V off, the ac bench stops with an error and a non-zero exit, and prints no figure} -body {opampbench::local {
+    lassign [opampbench::bench ac ".param ocms=2.4"] rc text
+    set d [opampbench::figures $text]
+    list [expr {$rc != 0}] [regexp {Error: the CMFB has not settled} $text] \
+         [dict exists $d a0_db] [dict exists $d ugf_mhz] [dict exists $d pm_deg]
+}} -result {1 1 0 0 0}
+
+test opampbench-unsettled-output-cm {started 0.75 V off, the output_cm bench stops with an error and prints no err_mv} -body {opampbench::local {
+    lassign [opampbench::bench output_cm ".param ocms=2.4"] rc text
+    set d [opampbench::figures $text]
+    list [expr {$rc != 0}] [regexp {Error: the CMFB has not settled} $text] [dict exists $d err_mv]
+}} -result {1 1 0}
+
+test opampbench-loopgain-method {Middlebrook's two injections read a known loop exactly: within 0.01 dB and 0.1 deg, where one injection alone is 0.85 dB off} -body {opampbench::local {
+    lassign [opampbench::ngspice tests/opamp/loopgain.spice] rc text
+    set d [opampbench::figures $text]
+    foreach n {lf_db lf_true_db lf_tv_db hf_mag hf_true_mag hf_ph hf_true_ph} { set $n [lindex [dict get $d $n] 0] }
+    list $rc [expr {abs($lf_db - $lf_true_db) < 0.01}] [expr {abs(20*log10($hf_mag/$hf_true_mag)) < 0.01}] \
+         [expr {abs($hf_ph - $hf_true_ph) < 0.1}] [expr {$lf_tv_db - $lf_true_db > 0.5}]
+}} -result {0 1 1 1 1}
+
+test opampbench-noise-integral {ngspice's integrated noise is an rms voltage: 1 kohm on 1 pF reads sqrt(kT/C) = 64.4 uV within 2 %, and its square is 5 orders off} -body {opampbench::local {
+    lassign [opampbench::ngspice tests/opamp/ktc.spice] rc text
+    set v [lindex [dict get [opampbench::figures $text] ktc_uv] 0]
+    set ktc [expr {sqrt(1.380649e-23*300.15/1e-12)*1e6}]
+    list $rc [expr {abs($v/$ktc - 1) < 0.02}] [expr {$v*$v*1e-6 < 0.1*$ktc}]
+}} -result {0 1 1}

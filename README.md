@@ -75,9 +75,14 @@ argument off the grid (a width of 1.0025 um) is refused with a message.
 gate centres off the grid; DRC, LVS and PEX only), `caparray` (Cin and Cfb of
 both sides, 0.55 pF each, common centroid with 20 dummy units; its bench:
 C, Cin/Cfb over corners and 40 mismatch samples, plate parasitics;
-doc/caparray.md), `diffpair` (the op-amp's PMOS input pair, 10 fingers of 9.07 um a
-side) and `diffpair_n` (bench: gm at the bias current, offset over corners and
-40 samples), `mirror_n` (1 : 3), `mirror_p` (1 : 4), `mirror_n2` and
+doc/caparray.md), `diffpair` (one half of the op-amp's PMOS input pair: the
+recycling folded cascode splits each input device in two equal halves and
+places two diffpairs; 4 fingers of 11.335 um a side, 45.34 um, an even count
+as the common-centroid pattern needs) and `diffpair_n` (bench: gm at the bias
+current, offset over corners and 40 samples), `mirror_n` (1 : 3; ports iref
+out fold vc vss, fold the node between the output's bottom devices and their
+cascode, where the op-amp's input half joins the n source's drain),
+`mirror_p` (1 : 4), `mirror_n2` and
 `mirror_p2` (1 : 2; bench: ratio error and output resistance at the swing
 edges; mirror_n's cascode row 13.70 x 0.8 um: doc/attempts/mirror_n_ratio_3.md), `mimcap_100f` (6.9 x 6.9 um) and
 `mimcap_400f` (14 x 14 um), with the tgate bench (Ron over 0.65 to 2.65 V,
@@ -85,8 +90,28 @@ charge left on 0.4 pF, tracking) and the mimcap bench (C and plate
 parasitics), at tt, ss and ff, each at -40, 27 and 125 C. Its limits come from
 `tclsh analysis/sizing.tcl`. One row, the tgate_s2 injection residual, is
 unmet and recorded as out of reach (doc/tgate_qinj.md), so the run ends
-SIGNOFF OPEN. `signoff/sha.toml` prints every row of the table; nothing of
+SIGNOFF OPEN. `signoff/opamp.toml` holds the op-amp (below). `signoff/sha.toml` prints every row of the table; nothing of
 the SHA is built yet, and each row is open in `signoff/pending`.
+
+## The op-amp's schematic and benches
+
+`signoff/opamp.toml`: `ota` (the recycling folded cascode of doc/sizing.md,
+PMOS input split into two `diffpair` halves, two `mirror_n` recycling
+mirrors, p sources on the CMFB control net `cmc`, a port; bias from `ibias`),
+`cmfb` (the switched-capacitor CMFB: four `mimcap_100f`, eight `tgate_min`,
+on phi1 and phi3) and `opamp` (the two joined), schematic netlists only, no
+layout yet. Eight benches at the 9 corner-temperatures in the SHA's hold
+configuration: ac (DC gain, the loop's crossover and phase margin, by
+Middlebrook's two injections), swing (DC gain with the outputs at 0.65 V and
+2.65 V), slew (slew rate and time to 0.1 % of a 1 V step per side),
+cmfb (the common-mode loop with a probe at the control port), output_cm,
+ota_noise, power and offset (40 samples). The SC CMFB has no DC operating
+point: each bench starts from an operating point held by a bench-only servo
+on `cmc`, runs a clocked transient and stops with an error, printing no
+figure, if the output common mode has not settled. Every limit comes from
+`tclsh analysis/sizing.tcl` (doc/sizing.md, "Op-amp rows"). The first cut
+has no gain boosting: its figures against the limits and the hand's
+predictions are in doc/opamp.md; every miss is listed in signoff/pending.
 
 ## Step 1: the hand analysis
 

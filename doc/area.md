@@ -23,13 +23,13 @@ cell is checked in Magic's drc(full) style.
 | mimcap_100f | 55.86 | 63.95 | 0.873 | 63.95 | 0.873 | 2 cells (both drawings), clean | no ring in either; one device: no wiring between devices |
 | mimcap_400f | 212.49 | 228.38 | 0.930 | 228.38 | 0.930 | 2 cells (both drawings), clean | no ring in either; one device: no wiring between devices |
 | caparray | 4120.90 | 3074.40 | 1.340 | 3074.40 | 1.340 | 72 cells (both drawings), clean | no ring in either; dummies in place beside the devices they match (dummy_units 20; the generators draw them as loose cells of their own); wiring of bot_in_p, top_p, bot_fb_p, bot_in_n, top_n, bot_fb_n, vss between its 36 devices; 4 x 4 common-centroid placement, met2 tracks of equal length to the met3 bottom-plate buses |
-| mirror_n | 386.50 | 614.44 | 0.629 | 480.90 | 0.804 | 20 cells (both drawings), clean | 1 ring for the group (mirror_ring around 22 n fingers) where the generators draw 10, one a fet instance; dummies in place beside the devices they match (shorted_dummies 7; the generators draw them as loose cells of their own); wiring of iref, vc, vss, xr, out, xo between its 15 devices |
+| mirror_n | 386.50 | 614.44 | 0.629 | 480.90 | 0.804 | 20 cells (both drawings), clean | 1 ring for the group (mirror_ring around 22 n fingers) where the generators draw 10, one a fet instance; dummies in place beside the devices they match (shorted_dummies 7; the generators draw them as loose cells of their own); wiring of iref, vc, vss, xr, fold, out between its 15 devices |
 | mirror_p | 226.53 | 516.73 | 0.438 | 362.64 | 0.625 | 16 cells (both drawings), clean | 1 ring for the group (mirror_ring around 18 p fingers) where the generators draw 8, one a fet instance; dummies in place beside the devices they match (shorted_dummies 3; the generators draw them as loose cells of their own); wiring of iref, vc, vdd, xr, out, xo between its 15 devices |
 | mirror_n2 | 105.43 | 167.00 | 0.631 | 144.49 | 0.730 | 16 cells (both drawings), clean | 1 ring for the group (mirror_ring around 14 n fingers) where the generators draw 8, one a fet instance; dummies in place beside the devices they match (shorted_dummies 2; the generators draw them as loose cells of their own); wiring of iref, vc, vss, xr, out, xo between its 12 devices |
 | mirror_p2 | 110.91 | 187.88 | 0.590 | 167.99 | 0.660 | 16 cells (both drawings), clean | 1 ring for the group (mirror_ring around 14 p fingers) where the generators draw 8, one a fet instance; dummies in place beside the devices they match (shorted_dummies 2; the generators draw them as loose cells of their own); wiring of iref, vc, vdd, xr, out, xo between its 12 devices |
-| diffpair | 364.79 | 911.53 | 0.400 | 404.18 | 0.903 | 10 cells (both drawings), clean | 1 ring for the group (pair_ring around 28 p fingers) where the generators draw 5, one a fet instance; dummies in place beside the devices they match (end_dummies 4; the generators draw them as loose cells of their own); wiring of d1, g1, tail, vdd, d2, g2 between its 28 devices |
+| diffpair | 270.35 | 644.55 | 0.419 | 344.73 | 0.784 | 10 cells (both drawings), clean | 1 ring for the group (pair_ring around 16 p fingers) where the generators draw 5, one a fet instance; dummies in place beside the devices they match (end_dummies 4; the generators draw them as loose cells of their own); wiring of d1, g1, tail, vdd, d2, g2 between its 16 devices |
 | diffpair_n | 89.10 | 127.95 | 0.696 | 80.23 | 1.111 | 8 cells (both drawings), clean | 1 ring for the group (pair_ring around 12 n fingers) where the generators draw 4, one a fet instance; wiring of d1, g1, tail, vss, d2, g2 between its 12 devices |
 
 Magic's own cell boxes, without the implant and hvi layers that its GDS
 output grows around a fet's diffusion, sum to (um2, m as m / m as nf):
-tgate_min 46.69 / 42.61; tgate_s2 193.40 / 118.58; tgate_l515 194.70 / 120.14; mimcap_100f 63.95 / 63.95; mimcap_400f 228.38 / 228.38; caparray 3074.40 / 3074.40; mirror_n 593.53 / 479.19; mirror_p 516.73 / 362.64; mirror_n2 160.72 / 143.81; mirror_p2 187.88 / 167.99; diffpair 911.53 / 404.18; diffpair_n 119.65 / 79.88.
+tgate_min 46.69 / 42.61; tgate_s2 193.40 / 118.58; tgate_l515 194.70 / 120.14; mimcap_100f 63.95 / 63.95; mimcap_400f 228.38 / 228.38; caparray 3074.40 / 3074.40; mirror_n 593.53 / 479.19; mirror_p 516.73 / 362.64; mirror_n2 160.72 / 143.81; mirror_p2 187.88 / 167.99; diffpair 644.55 / 344.73; diffpair_n 119.65 / 79.88.

@@ -50,3 +50,38 @@ at commit b8db563), close to the design review's 4.8 us; loading the kit's
 models is what dominates a standalone run (about 4 s with
 `.lib sky130.lib.spice`), while signoff's own runs load them in well under a
 second.
+
+## The op-amp's benches (signoff/opamp.toml, schematic netlists)
+
+Measured with `signoff run signoff/opamp.toml` on the 8-core machine, the
+commit that adds the op-amp's schematic and benches (the schematic netlists
+of ota and cmfb; no layout yet): 77 s wall, 554 core s (user + system from
+`time`), 8 benches at 9 corner-temperatures and the offset over 40 samples,
+113 ngspice runs. Each bench's own cost, one run at tt 27 C on the same
+netlists (ngspice alone, `time ngspice -b`, while designing), times its runs:
+
+| bench | one run, core s | runs | core s | what a run is |
+|---|---|---|---|---|
+| ac | 4.5 | 9 | 41 | 10 clocked periods (20 ps steps), .op, two .ac of 281 points |
+| swing | 4.0 | 9 | 36 | 10 clocked periods, two .op and .ac at 1 kHz |
+| slew | 9.0 | 9 | 81 | 23 clocked periods, two of them stretched to 5 periods of hold |
+| cmfb | 4.5 | 9 | 41 | 10 clocked periods, two .ac of 281 points |
+| output_cm | 5.4 | 9 | 49 | 12 clocked periods, full-scale input |
+| ota_noise | 10.2 | 9 | 92 | 10 clocked periods, then two .noise of 201 points on two more otas |
+| power | 5.3 | 9 | 48 | as output_cm |
+| offset | 4.2 | 40 | 168 | 10 clocked periods, one .op, under mismatch |
+| total | | 113 | 556 | 9.3 core-minutes |
+
+Each run is about 60 transistors of the ota and 32 of the cmfb (the ota_noise
+bench 180 and 32). The extracted op-amp (the next step) adds every end
+dummy and separator of its rows (about 40 more devices) and the wiring's
+capacitances (C only); at the plan's calibration, about 4.8 us a device a
+time point, the transient benches scale with the device count: projected
+about 1.5 x, 14 core-minutes for the same 113 runs. With the primitives'
+4.7 core-minutes this passes the plan's 10 core-minutes for the primitive
+and op-amp benches (section 5): the offset bench's 40 runs are a third of
+it and are the first to shorten (its 10 clocked periods could start from a
+shorter run once the settled state is known to be reached in fewer).
+`make test` grows by the 77 s wall of this configuration (on 2 cores about
+4.6 minutes) and by the op-amp's own tests (tests/opamp_bench.test, about
+17 core s, 7 ngspice runs).

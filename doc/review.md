@@ -29,5 +29,5 @@ The cases of the second review of the plan are in doc/design_review.rst.
 | F2 | the tests let 21 of 25 planted mistakes through | tests/sizing.test, tests/lib.test; tests/mutants/ and `make mutants` (in `make test`) | every printed figure of analysis/sizing.tcl against a hand value or ngspice (sizing-ktc-noise, sizing-ron-ngspice, sizing-vt-ngspice, sizing-f3db-ngspice, sizing-eq5-ngspice, sizing-feedthrough-ngspice, sizing-track-hand, sizing-nodummy-hand, sizing-separation-hand, sizing-limits-hand, sizing-mimcap-hand, sizing-formulas, sizing-kp-card); sizing.tcl exits 1 on a figure outside its printed limit (sizing-exits-on-limit); each check and pick as a proc with cases just inside and outside and both orders (sizing-check-max, sizing-check-range, sizing-check-separation, sizing-in-bin, sizing-picks); library limits at each edge (mosrow-width-edge, mosrow-length-edge, mosrow-dummies-edge, tgate-nf-edge, mimcap-width-edge, mimcap-length-edge, ring-size-edge, paint-empty-y, paint-negative-y, bbox-orders) | 21 mutants (14 of the analysis, 7 of the library), 21 caught, 0 survived (`make mutants`) |
 | F3 | a 30 % Ron tolerance passes a swapped body terminal | tests/sizing.test | sizing-ron-ngspice: 10 % at each level (tgate_s2 within 6.5 %, tgate_min within 7.7 %); mutants sizing_body_n_vdd and sizing_body_p_none | caught |
 | F4 | the pedestal fixture cannot see the terms it exists for | tests/cases/pedestal.spice (swapped edges, equal and unequal capacitors), tests/cases/pedestal_normal.spice (normal edge order, both plates floating; injection onto the bottom and onto the top plates), acquisition_unequal.spice, longhold_unequal.spice | tests/cases.test cases-3.4 to 3.13 (the output form divided by the measured G against minus the charge figure; divided by 2 it reads -123.5 mV in cases-3.6; without the Cp term -1.75 mV for a true 0 in cases-3.10), cases-1.4 to 1.6, cases-2.4 to 2.6 | fixtures in place; the transfer bench itself is not built (SHA step) |
-| F5 | the primitives are only 0.87 to 0.94 of the generators' area | none forced (compactness is a goal) | doc/area.md (`make area`: analysis/area_generators.tcl draws each device of every cell with the kit's generator, default options, checks each in Magic's full DRC) and tests/area.test (its arithmetic and its Nutcap areas against signoff's figures) | with m drawn as the generators' fingers: tgate_s2 0.894, mirrors 0.63 to 0.80, diffpair 0.90, diffpair_n 1.11 (its end dummies and the equal routing of a 4-finger pair); caparray 1.34 (its 20 dummy units and routing), larger than its loose units |
+| F5 | the primitives are only 0.87 to 0.94 of the generators' area | none forced (compactness is a goal) | doc/area.md (`make area`: analysis/area_generators.tcl draws each device of every cell with the kit's generator, default options, checks each in Magic's full DRC) and tests/area.test (its arithmetic and its Nutcap areas against signoff's figures) | with m drawn as the generators' fingers: tgate_s2 0.894, mirrors 0.63 to 0.80, diffpair 0.78 (4 fingers of 11.335 um a side, since the op-amp step), diffpair_n 1.11 (its end dummies and the equal routing of a 4-finger pair); caparray 1.34 (its 20 dummy units and routing), larger than its loose units |
 
