@@ -134,16 +134,19 @@ test opampbench-offset-samples {the offset row runs over 40 mismatch samples, th
          [llength [regexp -all -inline {at = \{temp = \[-40, 27, 125\]\}} $text]]
 }} -result {1 13}
 
-test opampbench-ac-runs {the ac bench settles and prints its three figures at tt 27 C, each a number in range} -body {opampbench::local {
+test opampbench-ac-runs {the ac bench settles and prints its figures at tt 27 C, each a number in range; its loop gain over the op-amp's gain at 1 kHz is the feedback factor, between the capacitors' 0.376 (0.3 pF at the top plate) and 0.5 (none)} -body {opampbench::local {
     lassign [opampbench::bench ac] rc text
     set d [opampbench::figures $text]
     set out [list $rc]
-    foreach {n lo hi} {a0_db 40 100 ugf_mhz 20 2000 pm_deg 0 120} {
+    foreach {n lo hi} {a0_db 40 100 t0_db 30 100 ugf_mhz 20 2000 pm_deg 0 120} {
         lappend out [expr {[dict exists $d $n] && [llength [dict get $d $n]] == 1
                            && [lindex [dict get $d $n] 0] > $lo && [lindex [dict get $d $n] 0] < $hi}]
     }
-    set out
-}} -result {0 1 1 1}
+    # beta = Cfb/(Cfb + Cin + Cp): Cin = Cfb = 0.55 pF; Cp the 30 fF of
+    # wiring and the pair's gate, under 0.3 pF (doc/sizing.md: 128 fF).
+    set beta [expr {pow(10, ([lindex [dict get $d t0_db] 0] - [lindex [dict get $d a0_db] 0])/20.0)}]
+    lappend out [expr {$beta > 0.55/1.4 - 0.017 && $beta < 0.5}]
+}} -result {0 1 1 1 1 1}
 
 test opampbench-unsettled-ac {started 0.75 V off, the ac bench stops with an error and a non-zero exit, and prints no figure} -body {opampbench::local {
     lassign [opampbench::bench ac ".param ocms=2.4"] rc text
@@ -158,13 +161,31 @@ test opampbench-unsettled-output-cm {started 0.75 V off, the output_cm bench sto
     list [expr {$rc != 0}] [regexp {Error: the CMFB has not settled} $text] [dict exists $d err_mv]
 }} -result {1 1 0}
 
-test opampbench-loopgain-method {Middlebrook's two injections read a known loop exactly: within 0.01 dB and 0.1 deg, where one injection alone is 0.85 dB off} -body {opampbench::local {
-    lassign [opampbench::ngspice tests/opamp/loopgain.spice] rc text
+# tests/opamp/loopgain.spice with its line `let t = ...` replaced by the
+# same line of benches/BENCH.spice (the combination of the two injections
+# that the bench itself computes): {exit-code log-text}.
+proc opampbench::loopgain_with {bench} {
+    set line ""
+    if {![regexp -lineanchor {^let t = [^\n]*$} [readfile benches/$bench.spice] line]} { error "benches/$bench.spice has no line 'let t = '" }
+    set own [readfile tests/opamp/loopgain.spice]
+    if {![regexp -lineanchor {^let t = [^\n]*$} $own mine]} { error "tests/opamp/loopgain.spice has no line 'let t = '" }
+    file mkdir build/tests/opamp
+    set path build/tests/opamp/loopgain_$bench.spice
+    set f [open $path w]; puts -nonewline $f [string map [list $mine $line] $own]; close $f
+    return [ngspice $path]
+}
+
+test opampbench-loopgain-method {Middlebrook's two injections, combined as the ac and the cmfb benches combine them, read a known loop exactly: within 0.01 dB and 0.1 deg, where one injection alone is 0.85 dB off} -body {opampbench::local {
+  set all {}
+  foreach bench {ac cmfb} {
+    lassign [opampbench::loopgain_with $bench] rc text
     set d [opampbench::figures $text]
     foreach n {lf_db lf_true_db lf_tv_db hf_mag hf_true_mag hf_ph hf_true_ph} { set $n [lindex [dict get $d $n] 0] }
-    list $rc [expr {abs($lf_db - $lf_true_db) < 0.01}] [expr {abs(20*log10($hf_mag/$hf_true_mag)) < 0.01}] \
-         [expr {abs($hf_ph - $hf_true_ph) < 0.1}] [expr {$lf_tv_db - $lf_true_db > 0.5}]
-}} -result {0 1 1 1 1}
+    lappend all [list $rc [expr {abs($lf_db - $lf_true_db) < 0.01}] [expr {abs(20*log10($hf_mag/$hf_true_mag)) < 0.01}] \
+         [expr {abs($hf_ph - $hf_true_ph) < 0.1}] [expr {$lf_tv_db - $lf_true_db > 0.5}]]
+  }
+  set all
+}} -result {{0 1 1 1 1} {0 1 1 1 1}}
 
 test opampbench-noise-integral {ngspice's integrated noise is an rms voltage: 1 kohm on 1 pF reads sqrt(kT/C) = 64.4 uV within 2 %, and its square is 5 orders off} -body {opampbench::local {
     lassign [opampbench::ngspice tests/opamp/ktc.spice] rc text

@@ -85,3 +85,8 @@ shorter run once the settled state is known to be reached in fewer).
 `make test` grows by the 77 s wall of this configuration (on 2 cores about
 4.6 minutes) and by the op-amp's own tests (tests/opamp_bench.test, about
 17 core s, 7 ngspice runs).
+
+`make mutants` now holds 51 planted mistakes (the five of analysis/opamp.tcl
+and three of the ac bench added with the op-amp); in `.ci/run` on a clean
+clone of the op-amp's first commit, 48 of them (the ac bench's three came
+after), all caught.
