@@ -53,8 +53,8 @@ second.
 
 ## The op-amp's benches (signoff/opamp.toml, schematic netlists)
 
-Measured with `signoff run signoff/opamp.toml` on the 8-core machine, the
-commit that adds the op-amp's schematic and benches (the schematic netlists
+Measured with `signoff run signoff/opamp.toml` on the 8-core machine at
+commit 4a2a616, which adds the op-amp's schematic and benches (the schematic netlists
 of ota and cmfb; no layout yet): 77 s wall, 554 core s (user + system from
 `time`), 8 benches at 9 corner-temperatures and the offset over 40 samples,
 113 ngspice runs. Each bench's own cost, one run at tt 27 C on the same

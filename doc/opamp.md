@@ -3,7 +3,7 @@
 The op-amp of doc/sizing.md (a recycling folded cascode, PMOS input, K = 3)
 drawn as xschem/ota.sch, with the switched-capacitor CMFB xschem/cmfb.sch,
 joined in xschem/opamp.sch. Figures: `signoff run signoff/opamp.toml` on the
-schematic netlists of the commit that adds this file (no layout yet: every
+schematic netlists of commit 4a2a616 (no layout yet: every
 row is open in signoff/pending). Limits and hand predictions: `tclsh
 analysis/sizing.tcl`, doc/sizing.md, section "Op-amp rows" (the hand's
 design has gain boosting; this first cut has none).
@@ -42,8 +42,8 @@ What the figures say:
   finger and its cascode; at DC with an ideal loop it leaves -12 to +12 mV
   over the corners, and the end of each sampling phase adds the slewing's
   unrecovered kick. The CM loop gain at 1 kHz with phi3 held falls to 9 to
-  14 dB at 125 C, where the off switches' leakage shunts the control net.
-- Noise. 1.6 x the hand's figure per phase; the composition of the SHA's
+  14 dB at 125 C, probably where the off switches' leakage shunts the control net (not yet split by device).
+- Noise. 1.6 x the hand's figure per phase at ff 125 C (157 and 160 uV against 99 and 92 uV); the composition of the SHA's
   noise takes the simulated figure.
 - Power. 60 uA of bias branches (the hand allows 40 uA) and the extra
   current of full-scale slewing.
