@@ -5,8 +5,12 @@
 #   prints for it (a missing or moved limit fails);
 #   the ac bench runs and prints its figures; started from an output common
 #   mode 0.75 V off (the servo's target ocms = 2.4 V), the CMFB has not
-#   settled after its 10 periods and the ac and output_cm benches stop with
-#   an error and a non-zero exit, printing no figure (design review R3);
+#   settled after the ac bench's 10 periods, nor from 1.55 V off after the
+#   output_cm bench's 22: both stop with an error and a non-zero exit,
+#   printing no figure (design review R3);
+#   an operating point of the small-signal analysis 55 mV off the settled
+#   state (the check allows 50 mV) stops the ac and cmfb benches the same
+#   way, 45 mV does not, and a deck edit that finds no text is an error;
 #   the loop-gain method of the ac and cmfb benches against a loop known in
 #   closed form (tests/opamp/loopgain.spice), and the noise bench's reading
 #   of ngspice's integrated noise against kT/C (tests/opamp/ktc.spice).
@@ -32,9 +36,17 @@ namespace eval opampbench {
     # benches/NAME.spice on the op-amp's schematic netlists at tt 27 C, with
     # `extra` .param lines after the deck's own defaults (as signoff's corner
     # .params come): {exit-code log-text}.
-    proc bench {name {extra {}}} {
+    # `map`: pairs {text replacement} applied to the deck, each text found
+    # exactly once (else an error).
+    proc bench {name {extra {}} {map {}}} {
         if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT is not set" }
         set deck [readfile benches/$name.spice]
+        foreach {from to} $map {
+            set n 0; set at 0
+            while {[set at [string first $from $deck $at]] >= 0} { incr n; incr at [string length $from] }
+            if {$n != 1} { error "benches/$name.spice holds '$from' $n times, not once" }
+            set deck [string map [list $from $to] $deck]
+        }
         foreach c {ota cmfb} {
             if {![file readable netlist/$c.spice]} { error "no netlist/$c.spice (make netlist)" }
         }
@@ -42,7 +54,7 @@ namespace eval opampbench {
         set deck [string map [list $line "$line\n$extra"] $deck]
         set root $::nutcap_root
         file mkdir build/tests/opamp
-        set path build/tests/opamp/${name}[expr {$extra eq {} ? {} : {_edit}}].spice
+        set path build/tests/opamp/${name}[expr {$extra eq {} && $map eq {} ? {} : {_edit}}].spice
         set f [open $path w]
         puts $f "* $name bench on the schematic netlists, tt 27 C (tests/opamp_bench.test)"
         puts $f ".lib $root/tests/kit.lib tt"
@@ -155,8 +167,8 @@ test opampbench-unsettled-ac {started 0.75 V off, the ac bench stops with an err
          [dict exists $d a0_db] [dict exists $d ugf_mhz] [dict exists $d pm_deg]
 }} -result {1 1 0 0 0}
 
-test opampbench-unsettled-output-cm {started 0.75 V off, the output_cm bench stops with an error and prints no err_mv} -body {opampbench::local {
-    lassign [opampbench::bench output_cm ".param ocms=2.4"] rc text
+test opampbench-unsettled-output-cm {started 1.55 V off, the output_cm bench (22 periods: from 0.75 V off it settles) stops with an error and prints no err_mv} -body {opampbench::local {
+    lassign [opampbench::bench output_cm ".param ocms=3.2"] rc text
     set d [opampbench::figures $text]
     list [expr {$rc != 0}] [regexp {Error: the CMFB has not settled} $text] [dict exists $d err_mv]
 }} -result {1 1 0}
@@ -193,3 +205,35 @@ test opampbench-noise-integral {ngspice's integrated noise is an rms voltage: 1 
     set ktc [expr {sqrt(1.380649e-23*300.15/1e-12)*1e6}]
     list $rc [expr {abs($v/$ktc - 1) < 0.02}] [expr {$v*$v*1e-6 < 0.1*$ktc}]
 }} -result {0 1 1}
+
+# The small-signal benches' check of their operating point: after the
+# settled transient, the servo's target moved by 55 mV (just past the 50 mV
+# the check allows) puts the operating point 55 mV off the settled state,
+# as the second DC solution would put it volts off; 45 mV stays inside.
+proc opampbench::moved {mv} {
+    return [list {alterparam ocms = $ocmv} "alterparam ocms = \$ocmv\nlet ocmt = \$ocmv + ${mv}e-3\nset ocmt = \$&ocmt\nalterparam ocms = \$ocmt"]
+}
+
+test opampbench-dcstate-ac-past {the ac bench's operating point 55 mV off the settled state (the limit 50 mV): an error, a non-zero exit and no figure} -body {opampbench::local {
+    lassign [opampbench::bench ac {} [opampbench::moved 55]] rc text
+    set d [opampbench::figures $text]
+    list [expr {$rc != 0}] [regexp {Error: the operating point is not the settled state} $text] \
+         [dict exists $d a0_db] [dict exists $d ugf_mhz] [dict exists $d pm_deg]
+}} -result {1 1 0 0 0}
+
+test opampbench-dcstate-ac-inside {the ac bench's operating point 45 mV off the settled state: the bench runs and prints its figures} -body {opampbench::local {
+    lassign [opampbench::bench ac {} [opampbench::moved 45]] rc text
+    set d [opampbench::figures $text]
+    list $rc [regexp {Error} $text] [dict exists $d a0_db] [dict exists $d ugf_mhz] [dict exists $d pm_deg]
+}} -result {0 0 1 1 1}
+
+test opampbench-dcstate-cmfb-past {the cmfb bench's operating point 55 mV off the settled state: an error and no figure} -body {opampbench::local {
+    lassign [opampbench::bench cmfb {} [opampbench::moved 55]] rc text
+    set d [opampbench::figures $text]
+    list [expr {$rc != 0}] [regexp {Error: the operating point is not the settled state} $text] [dict exists $d gain_db]
+}} -result {1 1 0}
+
+test opampbench-map-garbled {a deck edit whose text is not in the bench is an error, not a silent run} -body {opampbench::local {
+    catch {opampbench::bench ac {} [list {alterparam ocms = $nothing} x]} msg
+    set msg
+}} -result {benches/ac.spice holds 'alterparam ocms = $nothing' 0 times, not once}

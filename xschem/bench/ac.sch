@@ -68,6 +68,12 @@ Vmxb xb xbi 0
 Vzc cmc cmcf dc 0 ac 0
 Izc 0 cmc dc 0 ac 0
 Vmxc cmc cmci 0
+* Newton's start for every operating point: the settled state's output common
+* mode and control voltage (the servo's targets).  The loop has a second DC
+* solution, with the inputs and outputs near vdd and the tail off, which a
+* fresh operating point can land in (ss 125 C did for the ac bench's second
+* sweep); .nodeset steers Newton away from it and holds no node.
+.nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
 .control
 set num_threads=1
 * 1. A clocked transient of 10 periods at 50 MS/s from the servo's operating
@@ -92,6 +98,17 @@ set ocmv = $&ocm_s
 alterparam cmcs = $cmcv
 alterparam ocms = $ocmv
 reset
+* The small-signal analysis must run at the settled state, not at the
+* second DC solution: an operating point whose output common mode is more
+* than 50 mV off the servo's target stops the bench with an error and no
+* figure (the second solution lies volts off; the first cut's own state at
+* ff 125 C lay 12 mV off).
+op
+let docm = abs((v(outp)+v(outn))/2 - $ocmv)
+if docm > 50m
+  echo Error: the operating point is not the settled state: the common mode of outp and outn is $&docm V off the servo target
+  quit 1
+end
 * 3. The loop gain T in the hold configuration, Middlebrook's two injections
 * at the op-amp's inputs, differential (Middlebrook, Measurement of loop gain in
 * feedback systems, 1975): a voltage in series (Tv = -vy/vx)
@@ -109,6 +126,13 @@ let ad = (v(outp) - v(outn))/vxd
 alter @vza[acmag] = 0
 alter @vzb[acmag] = 0
 alter @iza[acmag] = 0.5
+* the same check for the second sweep's own operating point
+op
+let docm = abs((v(outp)+v(outn))/2 - $ocmv)
+if docm > 50m
+  echo Error: the operating point is not the settled state: the common mode of outp and outn is $&docm V off the servo target
+  quit 1
+end
 alter @izb[acmag] = 0.5
 alter @izb[acphase] = 180
 ac dec 40 1k 10g

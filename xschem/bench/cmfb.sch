@@ -68,6 +68,12 @@ Vmxb xb xbi 0
 Vzc cmc cmcf dc 0 ac 0
 Izc 0 cmc dc 0 ac 0
 Vmxc cmc cmci 0
+* Newton's start for every operating point: the settled state's output common
+* mode and control voltage (the servo's targets).  The loop has a second DC
+* solution, with the inputs and outputs near vdd and the tail off, which a
+* fresh operating point can land in (ss 125 C did for the ac bench's second
+* sweep); .nodeset steers Newton away from it and holds no node.
+.nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
 .control
 set num_threads=1
 * 1. A clocked transient of 10 periods at 50 MS/s from the servo's operating
@@ -92,6 +98,17 @@ set ocmv = $&ocm_s
 alterparam cmcs = $cmcv
 alterparam ocms = $ocmv
 reset
+* The small-signal analysis must run at the settled state, not at the
+* second DC solution: an operating point whose output common mode is more
+* than 50 mV off the servo's target stops the bench with an error and no
+* figure (the second solution lies volts off; the first cut's own state at
+* ff 125 C lay 12 mV off).
+op
+let docm = abs((v(outp)+v(outn))/2 - $ocmv)
+if docm > 50m
+  echo Error: the operating point is not the settled state: the common mode of outp and outn is $&docm V off the servo target
+  quit 1
+end
 * 3. The common-mode loop gain with a probe at the control port (design
 * review R3): Middlebrook's two injections between the cmfb's output (y,
 * cmcf) and the ota's control input (x, cmc), phi3 held (Cs on vcm and
@@ -101,6 +118,13 @@ ac dec 40 1k 10g
 let tv = -v(cmcf)/v(cmc)
 alter @vzc[acmag] = 0
 alter @izc[acmag] = 1
+* the same check for the second sweep's own operating point
+op
+let docm = abs((v(outp)+v(outn))/2 - $ocmv)
+if docm > 50m
+  echo Error: the operating point is not the settled state: the common mode of outp and outn is $&docm V off the servo target
+  quit 1
+end
 ac dec 40 1k 10g
 let ti = i(vzc)/i(vmxc)
 let tvv = ac1.tv

@@ -68,6 +68,12 @@ Vmxb xb xbi 0
 Vzc cmc cmcf dc 0 ac 0
 Izc 0 cmc dc 0 ac 0
 Vmxc cmc cmci 0
+* Newton's start for every operating point: the settled state's output common
+* mode and control voltage (the servo's targets).  The loop has a second DC
+* solution, with the inputs and outputs near vdd and the tail off, which a
+* fresh operating point can land in (ss 125 C did for the ac bench's second
+* sweep); .nodeset steers Newton away from it and holds no node.
+.nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
 .control
 set num_threads=1
 * 1. A clocked transient of 10 periods at 50 MS/s from the servo's operating
@@ -96,6 +102,11 @@ reset
 * path, the control net held; the op-amp's inputs then differ by its offset
 * (v(xa) - v(xb) = Vos A/(1 + A)), in mV.
 op
+let docm = abs((v(outp)+v(outn))/2 - $ocmv)
+if docm > 50m
+  echo Error: the operating point is not the settled state: the common mode of outp and outn is $&docm V off the servo target
+  quit 1
+end
 let vos_mv = (v(xa) - v(xb))*1000
 print vos_mv
 .endc"}

@@ -68,6 +68,12 @@ Vmxb xb xbi 0
 Vzc cmc cmcf dc 0 ac 0
 Izc 0 cmc dc 0 ac 0
 Vmxc cmc cmci 0
+* Newton's start for every operating point: the settled state's output common
+* mode and control voltage (the servo's targets).  The loop has a second DC
+* solution, with the inputs and outputs near vdd and the tail off, which a
+* fresh operating point can land in (ss 125 C did for the ac bench's second
+* sweep); .nodeset steers Newton away from it and holds no node.
+.nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
 * ---- the ota alone for .noise (the plan, section Noise, part 2; design
 * review R9: no switch inside, each on-switch of the network a noiseless
 * resistor at its Ron limit of doc/sizing.md, the control net held by its
@@ -122,6 +128,9 @@ Rfls ocmsx ocmsl 1e9 noisy=0
 Cfls ocmsl 0 1
 Bsrvs srvs 0 V='max(0, min(vdd, cmcs + 30*(v(ocmsl) - ocms)))'
 Rsrvs srvs cmcs2 1e10 noisy=0
+* Newton's start for the two noise circuits, as for the clocked one above.
+.nodeset v(ohp)='ocms' v(ohn)='ocms' v(tha)='ocms' v(thb)='ocms' v(cmch)='cmcs'
+.nodeset v(osp)='ocms' v(osn)='ocms' v(tsa)='ocms' v(tsb)='ocms' v(cmcs2)='cmcs'
 * the input source .noise names (its gain is not used)
 Vnoi noi 0 dc 0 ac 1
 Rnoi noi 0 1k noisy=0
@@ -149,6 +158,22 @@ set ocmv = $&ocm_s
 alterparam cmcs = $cmcv
 alterparam ocms = $ocmv
 reset
+* The small-signal analysis must run at the settled state, not at the
+* second DC solution: an operating point whose output common mode is more
+* than 50 mV off the servo's target stops the bench with an error and no
+* figure (the second solution lies volts off; the first cut's own state at
+* ff 125 C lay 12 mV off).
+op
+let docm = abs((v(ohp)+v(ohn))/2 - $ocmv)
+if docm > 50m
+  echo Error: the operating point is not the settled state: the common mode of ohp and ohn is $&docm V off the servo target
+  quit 1
+end
+let docm = abs((v(osp)+v(osn))/2 - $ocmv)
+if docm > 50m
+  echo Error: the operating point is not the settled state: the common mode of osp and osn is $&docm V off the servo target
+  quit 1
+end
 * 3. The op-amp's noise, differential, integrated from 1 MHz to 10 GHz (the
 * SHA's offset cancellation, Eq. 11 and 12, stores the op-amp's input in the
 * sampling phase and subtracts it in the hold, T/2 later: noise far below

@@ -73,29 +73,37 @@ Vmxb xb xbi 0
 Vzc cmc cmcf dc 0 ac 0
 Izc 0 cmc dc 0 ac 0
 Vmxc cmc cmci 0
+* Newton's start for every operating point: the settled state's output common
+* mode and control voltage (the servo's targets).  The loop has a second DC
+* solution, with the inputs and outputs near vdd and the tail off, which a
+* fresh operating point can land in (ss 125 C did for the ac bench's second
+* sweep); .nodeset steers Newton away from it and holds no node.
+.nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
 .control
 set num_threads=1
-* One clocked transient of 12 periods at 50 MS/s from the servo's operating
+* One clocked transient of 22 periods at 50 MS/s from the servo's operating
 * point, the input alternating full scale; the CMFB is settled when the
-* output common mode at the end of the hold of period 11 lies within 0.5 mV
-* of that of period 9, two periods (one input cycle) before (design review
-* R3); else an error and no figure.
-tran 20p 240n
+* output common mode at the end of the hold of period 21 lies within 0.5 mV
+* of that of period 19, two periods (one input cycle) before (design review
+* R3); else an error and no figure.  (22 periods, not 12: the gain-boosted
+* ota's common mode still moved 0.61 mV in two periods at period 11 at
+* ff 125 C.)
+tran 20p 440n
 let ocm = (v(outp)+v(outn))/2
-meas tran cm9 find ocm at=189.3n
-meas tran cm11 find ocm at=229.3n
-let dcm = abs(cm11 - cm9)
+meas tran cm19 find ocm at=389.3n
+meas tran cm21 find ocm at=429.3n
+let dcm = abs(cm21 - cm19)
 if dcm > 0.5m
   echo Error: the CMFB has not settled: the output common mode moved $&dcm V in two periods
   quit 1
 end
 * The output common mode less vcm (mV) at the end of the hold and of the
-* sampling phase of periods 10 and 11 (t = k T + T/2 - gap - 0.2 ns and
+* sampling phase of periods 20 and 21 (t = k T + T/2 - gap - 0.2 ns and
 * (k + 1) T - gap - 0.2 ns): four values, each judged.
-meas tran h10 find ocm at=209.3n
-meas tran s10 find ocm at=219.3n
-meas tran h11 find ocm at=229.3n
-meas tran s11 find ocm at=239.3n
+meas tran h10 find ocm at=409.3n
+meas tran s10 find ocm at=419.3n
+meas tran h11 find ocm at=429.3n
+meas tran s11 find ocm at=439.3n
 let err_mv = (h10 - 1.65)*1000
 print err_mv
 let err_mv = (s10 - 1.65)*1000

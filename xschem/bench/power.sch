@@ -73,27 +73,35 @@ Vmxb xb xbi 0
 Vzc cmc cmcf dc 0 ac 0
 Izc 0 cmc dc 0 ac 0
 Vmxc cmc cmci 0
+* Newton's start for every operating point: the settled state's output common
+* mode and control voltage (the servo's targets).  The loop has a second DC
+* solution, with the inputs and outputs near vdd and the tail off, which a
+* fresh operating point can land in (ss 125 C did for the ac bench's second
+* sweep); .nodeset steers Newton away from it and holds no node.
+.nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
 .control
 set num_threads=1
-* One clocked transient of 12 periods at 50 MS/s from the servo's operating
+* One clocked transient of 22 periods at 50 MS/s from the servo's operating
 * point, the input alternating full scale; the CMFB is settled when the
-* output common mode at the end of the hold of period 11 lies within 0.5 mV
-* of that of period 9, two periods (one input cycle) before (design review
-* R3); else an error and no figure.
-tran 20p 240n
+* output common mode at the end of the hold of period 21 lies within 0.5 mV
+* of that of period 19, two periods (one input cycle) before (design review
+* R3); else an error and no figure.  (22 periods, not 12: the gain-boosted
+* ota's common mode still moved 0.61 mV in two periods at period 11 at
+* ff 125 C.)
+tran 20p 440n
 let ocm = (v(outp)+v(outn))/2
-meas tran cm9 find ocm at=189.3n
-meas tran cm11 find ocm at=229.3n
-let dcm = abs(cm11 - cm9)
+meas tran cm19 find ocm at=389.3n
+meas tran cm21 find ocm at=429.3n
+let dcm = abs(cm21 - cm19)
 if dcm > 0.5m
   echo Error: the CMFB has not settled: the output common mode moved $&dcm V in two periods
   quit 1
 end
-* Mean supply current and power over periods 10 and 11 (40 ns, whole
+* Mean supply current and power over periods 20 and 21 (40 ns, whole
 * periods): vdd feeds the op-amp, its bias and the bias input ib; vcm feeds
 * the CMFB's Cs.  The bench's own sources (clocks, Cin's plates) are apart.
-meas tran ivdd avg i(vvdd) from=200n to=240n
-meas tran ivcm avg i(vvcm) from=200n to=240n
+meas tran ivdd avg i(vvdd) from=400n to=440n
+meas tran ivcm avg i(vvcm) from=400n to=440n
 let idd_ua = -ivdd/1u
 let total_mw = (-ivdd*3.3 - ivcm*1.65)/1m
 print idd_ua total_mw

@@ -73,6 +73,12 @@ Vmxb xb xbi 0
 Vzc cmc cmcf dc 0 ac 0
 Izc 0 cmc dc 0 ac 0
 Vmxc cmc cmci 0
+* Newton's start for every operating point: the settled state's output common
+* mode and control voltage (the servo's targets).  The loop has a second DC
+* solution, with the inputs and outputs near vdd and the tail off, which a
+* fresh operating point can land in (ss 125 C did for the ac bench's second
+* sweep); .nodeset steers Newton away from it and holds no node.
+.nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
 .control
 set num_threads=1
 * One clocked transient of 23 periods at 50 MS/s from the servo's operating
