@@ -108,10 +108,17 @@ cmfb (the common-mode loop with a probe at the control port), output_cm,
 ota_noise, power and offset (40 samples). The SC CMFB has no DC operating
 point: each bench starts from an operating point held by a bench-only servo
 on `cmc`, runs a clocked transient and stops with an error, printing no
-figure, if the output common mode has not settled. Every limit comes from
-`tclsh analysis/sizing.tcl` (doc/sizing.md, "Op-amp rows"). The first cut
-has no gain boosting: its figures against the limits and the hand's
-predictions are in doc/opamp.md; every miss is listed in signoff/pending.
+figure, if the output common mode has not settled; the small-signal benches
+also stop if their operating point is not the settled state (the loop has a
+second DC solution, with the inputs and outputs near vdd). Every limit comes
+from `tclsh analysis/sizing.tcl` (doc/sizing.md, "Op-amp rows"). The drawn
+ota is the first cut, without gain boosting: its figures against the limits
+and the hand's predictions are in doc/opamp.md; every miss is listed in
+signoff/pending. `tclsh analysis/opamp_attempts.tcl ATTEMPT` runs the
+benches again on the attempts at the unmet rows (analysis/attempts/opamp/:
+gain boosting, slew and speed levers, noise levers, a replica cmref);
+doc/attempts/opamp.md sets them beside the limits and says which rows are
+out of reach and why.
 
 ## Step 1: the hand analysis
 

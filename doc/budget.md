@@ -66,11 +66,11 @@ netlists (ngspice alone, `time ngspice -b`, while designing), times its runs:
 | swing | 4.0 | 9 | 36 | 10 clocked periods, two .op and .ac at 1 kHz |
 | slew | 9.0 | 9 | 81 | 23 clocked periods, two of them stretched to 5 periods of hold |
 | cmfb | 4.5 | 9 | 41 | 10 clocked periods, two .ac of 281 points |
-| output_cm | 5.4 | 9 | 49 | 12 clocked periods, full-scale input |
+| output_cm | 12.5 | 9 | 112 | 22 clocked periods, full-scale input (12 until commit 4740771) |
 | ota_noise | 10.2 | 9 | 92 | 10 clocked periods, then two .noise of 201 points on two more otas |
-| power | 5.3 | 9 | 48 | as output_cm |
+| power | 11.3 | 9 | 102 | as output_cm |
 | offset | 4.2 | 40 | 168 | 10 clocked periods, one .op, under mismatch |
-| total | | 113 | 556 | 9.3 core-minutes |
+| total | | 113 | 673 | 11.2 core-minutes (the rows' own figures; signoff's whole run measured 777 core s, below) |
 
 Each run is about 60 transistors of the ota and 32 of the cmfb (the ota_noise
 bench 180 and 32). The extracted op-amp (the next step) adds every end
@@ -83,7 +83,18 @@ and op-amp benches (section 5): the offset bench's 40 runs are a third of
 it and are the first to shorten (its 10 clocked periods could start from a
 shorter run once the settled state is known to be reached in fewer).
 `make test` grows by the 77 s wall of this configuration (on 2 cores about
-4.6 minutes) and by the op-amp's own tests (tests/opamp_bench.test, about
+4.6 minutes)
+
+At commit 4740771 (the benches' operating-point check, output_cm and power
+at 22 periods; output_cm and power timed again at tt 27 C with `time
+ngspice -b` on the test kit, their rows above) the same `signoff run
+signoff/opamp.toml` took 101 s wall and 777 core s (12.9 core-minutes) on
+the 8-core machine with nothing else running; the projection for the
+extracted op-amp scales to about 19 core-minutes, and with the primitives'
+4.7 the plan's 10 core-minutes for these benches (section 5) is passed by
+about 2.4 x. `tclsh analysis/opamp_attempts.tcl all` (9 attempts, 18 runs
+each at the corners doc/attempts/opamp.md names) took about 15 minutes
+wall on 4 cores; it is a study, not part of `make test`. and by the op-amp's own tests (tests/opamp_bench.test, about
 17 core s, 7 ngspice runs).
 
 `make mutants` now holds 51 planted mistakes (the five of analysis/opamp.tcl
