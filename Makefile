@@ -8,7 +8,7 @@ MAGICRC  = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC = $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 
 # Cells signed off in signoff/primitives.toml.
-CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_100f mimcap_400f caparray mirror_n mirror_p mirror_n2 mirror_p2 diffpair diffpair_n
+CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_50f mimcap_100f mimcap_400f caparray mirror_n mirror_p mirror_n2 mirror_p2 diffpair diffpair_n
 # Cells of signoff/opamp.toml: netlists only until their layout (the next step).
 OPAMP_CELLS = ota cmfb opamp
 # Benches written from xschem/bench/BENCH.sch.

@@ -1,11 +1,14 @@
 #!/usr/bin/env tclsh
 # opamp_attempts.tcl: the op-amp's recorded attempts at its unmet rows
-# (doc/attempts/opamp_*.md), run again on the op-amp's own benches.
+# (doc/attempts/opamp.md), run again on the op-amp's own benches.
 #
 # Each attempt is an ota netlist (and, for cm_rep, a cmfb netlist) in
-# analysis/attempts/opamp/: the first cut (commit 4a2a616, the ota still
-# drawn), edited copies of it, and the gain-boosted ota (the first line of
-# each says what it is).  Each deck: the test kit's .lib section of the corner
+# analysis/attempts/opamp/: the first cut (commit 4a2a616), edited copies of
+# it, and the gain-boosted ota (the first line of each says what it is);
+# `drawn` is netlist/ota.spice and netlist/cmfb.spice as they stand.  The
+# attempts whose ota has no vcm pin (all but cm_rep) wrap it in one that
+# has, as the benches place it since the drawn ota took a replica cmref.
+# Each deck: the test kit's .lib section of the corner
 # (tests/kit.lib: the kit's fet models and the MIM at its nominal
 # capacitance, where signoff takes the corner's), .temp, the attempt's
 # netlists, and the bench benches/BENCH.spice from its .param line on,
@@ -36,6 +39,7 @@ source [file join [file dirname [info script]] ngruns.tcl]
 set d analysis/attempts/opamp
 # name -> ota netlist, cmfb netlist, what it tries
 set attempt [dict create \
+    drawn    [list netlist/ota.spice netlist/cmfb.spice "the drawn ota and cmfb: the first cut with cm_rep's replica cmref and Cs 50 fF"] \
     cut1     [list $d/cut1.spice     netlist/cmfb.spice "the first cut (commit 4a2a616): no gain boosting"] \
     boost    [list $d/boost.spice    netlist/cmfb.spice "gain boosting on all four cascodes (mirror_nb, boost_n, boost_p), folding-node clamps"] \
     boost_nok [list $d/boost_nok.spice netlist/cmfb.spice "boost without the folding-node clamps"] \

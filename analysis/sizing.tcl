@@ -5,7 +5,7 @@
 # held capacitor, channel charge and clock feedthrough without dummies, and
 # tracking of a full-scale step; from these it derives the limits of the
 # tgate bench's rows.  A second part sets the limits of the mimcap bench's
-# rows: the capacitance of mimcap_100f and mimcap_400f from the kit's MIM
+# rows: the capacitance of mimcap_50f, mimcap_100f and mimcap_400f from the kit's MIM
 # model at cap low, nominal and high, and bounds on each plate's parasitic to
 # the substrate from the drawn met3 and met4 (proc mimcap_limits).  The full
 # sizing (Cin, Cfb, op-amp, power) adds procs here later.
@@ -29,7 +29,9 @@ dict set in const {k 1.380649e-23 q 1.602176634e-19 eps0 8.8541878128e-12 eps_ox
 #   t_gaps: phase gaps taken from T/2 at ss (t12, two non-overlap gaps,
 #   level-shifter skew), so that the track phase is about 8 ns at 50 MS/s.
 #   c_hold: the capacitor one sampling switch S2 drives (Cin or Cfb, 0.4 pF).
-#   c_min: the library's smallest capacitor, mimcap_100f (0.1 pF).
+#   c_min: mimcap_100f (0.1 pF), the smallest capacitor the first cells
+#   switched; mimcap_50f (the CMFB's Cs) would only raise the Ron the
+#   tgate_min row allows, so the row keeps the stricter 0.1 pF.
 #   pedestal: the pedestal row, within +-1 mV differential.
 #   track_res: tracking residual allowed at the end of the track phase,
 #   1e-4 of the step (0.01 %): a tenth of the 0.1 % settling row.  The
@@ -47,6 +49,7 @@ dict set in size tgate_min {wn 0.42 wp 0.42 l 0.5 nf 2}
 dict set in size tgate_s2  {wn 2.5  wp 5.0  l 0.5 nf 4}
 
 # MIM capacitors (fixed cells): the cap box w x l in um, one unit each.
+dict set in size mimcap_50f  {w 4.88 l 4.88}
 dict set in size mimcap_100f {w 6.9 l 6.9}
 dict set in size mimcap_400f {w 14  l 14}
 
@@ -438,8 +441,8 @@ proc q_s2_limit {} { return [expr {0.5*[num cond pedestal]*[num cond c_hold]}] }
 # the smallest switch the library draws (both devices at the minimum 5 V
 # width, 0.42 um); no SHA path takes its size from a speed need yet, and
 # the full sizing sets each path's own switch.  Its row shows only that the
-# switch conducts over the whole range: it must refresh the library's
-# smallest capacitor (mimcap_100f) to min_res within one clock period T.
+# switch conducts over the whole range: it must refresh c_min
+# (mimcap_100f, 0.1 pF) to min_res within one clock period T.
 # A gate with either device missing or miswired is off at one end of the
 # range (the n device alone at 2.65 V, the p device alone at 0.65 V) and
 # fails it by decades: an .op of tgate_min at tt 27 C with the other switch
@@ -581,7 +584,7 @@ proc main {} {
     # cap corner must lie inside the C row's printed limits.
     row mim_ca_ff_um2 [fmt [lmap k {low nom high} {expr {[num mim $k ca]*1e15}}] %.3f] "fF/um2 (sw_cap_mim_ca at cap low, nom, high)"
     row mim_dw_um     [fmt [lmap k {low nom high} {num mim $k dw}] %.3f] "um (sw_cap_mim_dw x 1e6 at cap low, nom, high)"
-    foreach cell {mimcap_100f mimcap_400f} {
+    foreach cell {mimcap_50f mimcap_100f mimcap_400f} {
         set m [mimcap_limits $cell]
         set tag [string map {mimcap_ ""} $cell]
         dict with m {}

@@ -11,6 +11,7 @@
 #   an operating point of the small-signal analysis 55 mV off the settled
 #   state (the check allows 50 mV) stops the ac and cmfb benches the same
 #   way, 45 mV does not, and a deck edit that finds no text is an error;
+#   every ota of every op-amp bench has its own bias input and source;
 #   the loop-gain method of the ac and cmfb benches against a loop known in
 #   closed form (tests/opamp/loopgain.spice), and the noise bench's reading
 #   of ngspice's integrated noise against kT/C (tests/opamp/ktc.spice).
@@ -237,3 +238,40 @@ test opampbench-map-garbled {a deck edit whose text is not in the bench is an er
     catch {opampbench::bench ac {} [list {alterparam ocms = $nothing} x]} msg
     set msg
 }} -result {benches/ac.spice holds 'alterparam ocms = $nothing' 0 times, not once}
+
+# Every ota of an op-amp bench has a bias input of its own, driven by its own
+# current source of 'ib' from vdd: an ota's ibias pin is its bias diode, so
+# otas on one source share its current (the noise bench's two noise otas
+# once ran at a third of their bias, beside the clocked one).  The ota's
+# pins: inp inn outp outn cmc cmref vcm ibias vdd vss.
+proc opampbench::ota_bias {text} {
+    set nets {}
+    foreach line [split $text \n] {
+        if {[regexp {^(x\w+)((?:\s+\S+){10})\s+ota\s*$} $line -> inst pins]} {
+            lappend nets $inst [lindex $pins 7]
+        }
+    }
+    set bad {}
+    set seen {}
+    foreach {inst net} $nets {
+        if {[dict exists $seen $net]} { lappend bad "$inst shares $net with [dict get $seen $net]" }
+        dict set seen $net $inst
+        if {![regexp -lineanchor "^I\\w+\\s+vdd\\s+$net\\s+'ib'\\s*$" $text]} { lappend bad "$inst: no source 'ib' from vdd into $net" }
+    }
+    return [list [expr {[llength $nets]/2}] $bad]
+}
+
+test opampbench-ota-bias-own {each ota of each op-amp bench has its own bias input and current source (the ota_noise bench has three otas)} -body {opampbench::local {
+    set out {}
+    foreach b {ac swing slew cmfb output_cm ota_noise power offset} {
+        lassign [opampbench::ota_bias [opampbench::readfile benches/$b.spice]] n bad
+        lappend out "$b $n [llength $bad]"
+    }
+    set out
+}} -result {{ac 1 0} {swing 1 0} {slew 1 0} {cmfb 1 0} {output_cm 1 0} {ota_noise 3 0} {power 1 0} {offset 1 0}}
+
+test opampbench-ota-bias-shared {the check finds two otas on one bias input, and an ota whose bias input no source drives} -body {opampbench::local {
+    set two "Iib vdd ibias 'ib'\nxa a b c d e f g ibias vdd 0 ota\nxb a b c d e f g ibias vdd 0 ota\n"
+    set none "Iib vdd ibias 'ib'\nxa a b c d e f g ibx vdd 0 ota\n"
+    list [opampbench::ota_bias $two] [opampbench::ota_bias $none]
+}} -result {{2 {{xb shares ibias with xa}}} {1 {{xa: no source 'ib' from vdd into ibx}}}}

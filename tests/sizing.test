@@ -197,11 +197,12 @@ test sizing-runs {sizing.tcl exits 0 and prints every limit} -body {
     lassign $sizing_out rc out
     set t [sizing_table $out]
     list $rc [lmap k {limit_ron_s2_max limit_qinj_s2_abs limit_ron_min_max limit_track_s2
+                      limit_c_50f_ff limit_cbot_50f_ff limit_ctop_50f_ff
                       limit_c_100f_ff limit_cbot_100f_ff limit_ctop_100f_ff
                       limit_c_400f_ff limit_cbot_400f_ff limit_ctop_400f_ff} {
         expr {[dict exists $t $k] && [llength [dict get $t $k]] > 0}
     }]
-} -result {0 {1 1 1 1 1 1 1 1 1 1}}
+} -result {0 {1 1 1 1 1 1 1 1 1 1 1 1 1}}
 
 test sizing-rows-take-limits {each row of primitives.toml carries the limit sizing.tcl prints} -body {
     set t [sizing_table [lindex $sizing_out 1]]
@@ -214,7 +215,7 @@ test sizing-rows-take-limits {each row of primitives.toml carries the limit sizi
         tgate_s2_qinj  [list min -$q max $q] \
         tgate_s2_track [list min -$tr max $tr] \
         tgate_s2_track_time [list max [lindex [dict get $t t_track_ns] 0]]]
-    foreach c {100f 400f} {
+    foreach c {50f 100f 400f} {
         foreach part {c cbot ctop} {
             lassign [dict get $t limit_${part}_${c}_ff] lo hi
             dict set want mimcap_${c}_$part [list min $lo max $hi]
@@ -539,7 +540,7 @@ test sizing-mimcap-hand {the mimcap figures and limits against the kit, the rule
         lappend r [sizing::near ca_$k $got [expr {$kit($k,ca)*1e15}] 0.0006] \
                   [sizing::near dw_$k $gotdw [expr {$kit($k,dw)*1e6}] 0.0006]
     }
-    foreach tag {100f 400f} {
+    foreach tag {50f 100f 400f} {
         lassign [sizing::wlm [sizing::readfile netlist/mimcap_$tag.spice] XC1] w l
         set c {}
         foreach k {low nom high} { lappend c [expr {$kit($k,ca)*1e15*($w + $kit($k,dw)*1e6)*($l + $kit($k,dw)*1e6)}] }

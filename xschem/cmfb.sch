@@ -25,11 +25,11 @@ C {mimcap_100f.sym} 500 -600 0 0 {name=xccn}
 T {Cc: outn to cmc} 460 -690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 500 -640 0 0 {name=l3 lab=cmc}
 C {devices/lab_pin.sym} 500 -560 0 0 {name=l4 lab=outn}
-C {mimcap_100f.sym} 700 -600 0 0 {name=xcsp}
+C {mimcap_50f.sym} 700 -600 0 0 {name=xcsp}
 T {Cs, side p} 660 -690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 700 -640 0 0 {name=l5 lab=csbp}
 C {devices/lab_pin.sym} 700 -560 0 0 {name=l6 lab=csap}
-C {mimcap_100f.sym} 900 -600 0 0 {name=xcsn}
+C {mimcap_50f.sym} 900 -600 0 0 {name=xcsn}
 T {Cs, side n} 860 -690 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 900 -640 0 0 {name=l7 lab=csbn}
 C {devices/lab_pin.sym} 900 -560 0 0 {name=l8 lab=csan}
@@ -92,6 +92,6 @@ C {devices/lab_pin.sym} 880 10 0 0 {name=l54 lab=phi3b}
 C {devices/lab_pin.sym} 920 -110 0 1 {name=l55 lab=vdd}
 C {devices/lab_pin.sym} 920 10 0 1 {name=l56 lab=vss}
 T {cmfb: the switched-capacitor common-mode feedback (Johns and Martin, Analog Integrated Circuit Design, section 6.7, switched-capacitor CMFB).} 40 200 0 0 0.25 0.25 {}
-T {Cc (mimcap_100f) from each output to the control net cmc, the gates of the ota's p sources; Cs (mimcap_100f) of each side holds vcm - cmref, charged on phi3 (hold)} 40 400 0 0 0.25 0.25 {}
+T {Cc (mimcap_100f) from each output to the control net cmc, the gates of the ota's p sources; Cs (mimcap_50f, half of Cc: less load on the outputs in the sampling phase) of each side holds vcm - cmref, charged on phi3 (hold)} 40 400 0 0 0.25 0.25 {}
 T {and put across output and cmc on phi1 (sampling), so the hold phase sees only Cc. At rest vout_cm - vcm = cmc - cmref: cmref is the ota's replica of the p-source gate.} 40 600 0 0 0.25 0.25 {}
 T {Switches: tgate_min, the half-size dummies on the capacitor side (b). cmc is reached only through capacitors: no DC operating point (design review R3).} 40 800 0 0 0.25 0.25 {}

@@ -25,19 +25,20 @@ C {devices/lab_pin.sym} 480 -480 0 1 {name=l3 lab=outp}
 C {devices/lab_pin.sym} 480 -460 0 1 {name=l4 lab=outn}
 C {devices/lab_pin.sym} 320 -440 0 0 {name=l5 lab=cmc}
 C {devices/lab_pin.sym} 480 -440 0 1 {name=l6 lab=cmref}
-C {devices/lab_pin.sym} 480 -420 0 1 {name=l7 lab=ibias}
-C {devices/lab_pin.sym} 400 -520 0 0 {name=l8 lab=vdd}
-C {devices/lab_pin.sym} 400 -280 0 0 {name=l9 lab=vss}
+C {devices/lab_pin.sym} 320 -420 0 0 {name=l7 lab=vcm}
+C {devices/lab_pin.sym} 480 -420 0 1 {name=l8 lab=ibias}
+C {devices/lab_pin.sym} 400 -520 0 0 {name=l9 lab=vdd}
+C {devices/lab_pin.sym} 400 -280 0 0 {name=l10 lab=vss}
 C {cmfb.sym} 800 -400 0 0 {name=xcmfb}
-C {devices/lab_pin.sym} 880 -520 0 1 {name=l10 lab=outp}
-C {devices/lab_pin.sym} 880 -500 0 1 {name=l11 lab=outn}
-C {devices/lab_pin.sym} 880 -480 0 1 {name=l12 lab=cmc}
-C {devices/lab_pin.sym} 720 -520 0 0 {name=l13 lab=cmref}
-C {devices/lab_pin.sym} 720 -500 0 0 {name=l14 lab=vcm}
-C {devices/lab_pin.sym} 720 -480 0 0 {name=l15 lab=phi1}
-C {devices/lab_pin.sym} 720 -460 0 0 {name=l16 lab=phi1b}
-C {devices/lab_pin.sym} 720 -440 0 0 {name=l17 lab=phi3}
-C {devices/lab_pin.sym} 720 -420 0 0 {name=l18 lab=phi3b}
-C {devices/lab_pin.sym} 800 -560 0 0 {name=l19 lab=vdd}
-C {devices/lab_pin.sym} 800 -240 0 0 {name=l20 lab=vss}
+C {devices/lab_pin.sym} 880 -520 0 1 {name=l11 lab=outp}
+C {devices/lab_pin.sym} 880 -500 0 1 {name=l12 lab=outn}
+C {devices/lab_pin.sym} 880 -480 0 1 {name=l13 lab=cmc}
+C {devices/lab_pin.sym} 720 -520 0 0 {name=l14 lab=cmref}
+C {devices/lab_pin.sym} 720 -500 0 0 {name=l15 lab=vcm}
+C {devices/lab_pin.sym} 720 -480 0 0 {name=l16 lab=phi1}
+C {devices/lab_pin.sym} 720 -460 0 0 {name=l17 lab=phi1b}
+C {devices/lab_pin.sym} 720 -440 0 0 {name=l18 lab=phi3}
+C {devices/lab_pin.sym} 720 -420 0 0 {name=l19 lab=phi3b}
+C {devices/lab_pin.sym} 800 -560 0 0 {name=l20 lab=vdd}
+C {devices/lab_pin.sym} 800 -240 0 0 {name=l21 lab=vss}
 T {opamp: the ota with its switched-capacitor CMFB; the bias from ibias. The control net cmc joins the two cells.} 40 200 0 0 0.25 0.25 {}

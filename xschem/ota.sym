@@ -15,6 +15,8 @@ L 4 -80 -60 -60 -60 {}
 T {inn} -55 -65 0 0 0.15 0.15 {}
 L 4 -80 -40 -60 -40 {}
 T {cmc} -55 -45 0 0 0.15 0.15 {}
+L 4 -80 -20 -60 -20 {}
+T {vcm} -55 -25 0 0 0.15 0.15 {}
 L 4 60 -80 80 -80 {}
 T {outp} 55 -85 0 1 0.15 0.15 {}
 L 4 60 -60 80 -60 {}
@@ -33,6 +35,7 @@ B 5 77.5 -82.5 82.5 -77.5 {name=outp dir=out}
 B 5 77.5 -62.5 82.5 -57.5 {name=outn dir=out}
 B 5 -82.5 -42.5 -77.5 -37.5 {name=cmc dir=in}
 B 5 77.5 -42.5 82.5 -37.5 {name=cmref dir=out}
+B 5 -82.5 -22.5 -77.5 -17.5 {name=vcm dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=ibias dir=inout}
 B 5 -2.5 -122.5 2.5 -117.5 {name=vdd dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=vss dir=inout}

@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {offset bench: input-referred offset of the op-amp, under mismatch.
-The op-amp is placed by name in the code block (ota: inp inn outp outn cmc cmref ibias vdd vss; cmfb: outp outn cmc cmref vcm phi1 phi1b phi3 phi3b vdd vss),
+The op-amp is placed by name in the code block (ota: inp inn outp outn cmc cmref vcm ibias vdd vss; cmfb: outp outn cmc cmref vcm phi1 phi1b phi3 phi3b vdd vss),
 its control net brought out to the bench (design review R3); signoff supplies the cells and the corner .params.} 0 -400 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 -160 0 0 {name=control only_toplevel=true
 value="* Defaults for a standalone ngspice run; signoff's corner .params come after and win.
@@ -25,7 +25,7 @@ Ep3b phi3b 0 vdd phi3 1
 Ep1b phi1b 0 vdd phi1 1
 * ---- the op-amp: ota and cmfb as opamp.sch joins them, the control net cmc
 * brought out to the bench ----
-xota xai xbi outp outn cmci cmref ibias vdd 0 ota
+xota xai xbi outp outn cmci cmref vcm ibias vdd 0 ota
 xcmfb outp outn cmcf cmref vcm phi1 phi1b phi3 phi3b vdd 0 cmfb
 * ---- the hold configuration (doc/sizing.md: Cin = Cfb = 0.55 pF, four MIM
 * units of 8.14 um as in the caparray, the kit's model at the corner's cap;
@@ -76,16 +76,20 @@ Vmxc cmc cmci 0
 .nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
 .control
 set num_threads=1
-* 1. A clocked transient of 10 periods at 50 MS/s from the servo's operating
+* 1. A clocked transient of 16 periods at 50 MS/s from the servo's operating
 * point; the CMFB's settled state read at the end of the last hold phase
-* (9.5 T - gap - 0.2 ns), and against the same instant one period before:
+* (15.5 T - gap - 0.2 ns), and against the same instant one period before:
 * a CMFB that has not settled to 0.5 mV stops the bench with an error and
-* no figure (design review R3).
-tran 20p 200n
+* no figure (design review R3).  16 periods, not the other benches' 10: a
+* mismatch sample starts farther from its own settled state than a corner
+* (the servo starts at the nominal's), and with Cs 50 fF the CMFB moves a
+* third, not half, of its remaining error a period: 4 of 40 samples still
+* moved 0.58 to 0.75 mV in the tenth period.
+tran 20p 320n
 let ocm = (v(outp)+v(outn))/2
-meas tran cmc_s find v(cmc) at=189.3n
-meas tran ocm_s find ocm at=189.3n
-meas tran ocm_p find ocm at=169.3n
+meas tran cmc_s find v(cmc) at=309.3n
+meas tran ocm_s find ocm at=309.3n
+meas tran ocm_p find ocm at=289.3n
 let dcm = abs(ocm_s - ocm_p)
 if dcm > 0.5m
   echo Error: the CMFB has not settled: the output common mode moved $&dcm V in the last period

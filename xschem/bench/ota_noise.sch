@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {ota_noise bench: the op-amp's input-referred noise in the sampling and hold phases, the control net held.
-The op-amp is placed by name in the code block (ota: inp inn outp outn cmc cmref ibias vdd vss; cmfb: outp outn cmc cmref vcm phi1 phi1b phi3 phi3b vdd vss),
+The op-amp is placed by name in the code block (ota: inp inn outp outn cmc cmref vcm ibias vdd vss; cmfb: outp outn cmc cmref vcm phi1 phi1b phi3 phi3b vdd vss),
 its control net brought out to the bench (design review R3); signoff supplies the cells and the corner .params.} 0 -400 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 -160 0 0 {name=control only_toplevel=true
 value="* Defaults for a standalone ngspice run; signoff's corner .params come after and win.
@@ -25,7 +25,7 @@ Ep3b phi3b 0 vdd phi3 1
 Ep1b phi1b 0 vdd phi1 1
 * ---- the op-amp: ota and cmfb as opamp.sch joins them, the control net cmc
 * brought out to the bench ----
-xota xai xbi outp outn cmci cmref ibias vdd 0 ota
+xota xai xbi outp outn cmci cmref vcm ibias vdd 0 ota
 xcmfb outp outn cmcf cmref vcm phi1 phi1b phi3 phi3b vdd 0 cmfb
 * ---- the hold configuration (doc/sizing.md: Cin = Cfb = 0.55 pF, four MIM
 * units of 8.14 um as in the caparray, the kit's model at the corner's cap;
@@ -81,7 +81,10 @@ Vmxc cmc cmci 0
 * hold phase: Cfb from the output through S3a (376 ohm), Cin to vcm through
 * S3b (376 ohm), 30 fF on each top plate, cload and 30 fF on each output,
 * the cmfb's Cc (100 fF) from each output to the held control net
-xoh tha thb ohp ohn cmch cmrh ibias vdd 0 ota
+xoh tha thb ohp ohn cmch cmrh vcm ibh vdd 0 ota
+* its own bias input: an ota's ibias is its bias diode, so otas on one
+* source would share its 10 uA (each a third)
+Iibh vdd ibh 'ib'
 XCfha tha fha sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
 XCfhb thb fhb sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
 R3ha fha ohn 376 noisy=0
@@ -106,7 +109,10 @@ Rsrvh srvh cmch 1e10 noisy=0
 * sampling phase: unity gain, each output to its top plate through S1
 * (374 ohm); the top plate carries Cin and Cfb, their bottom plates at the
 * input (AC ground) through S2 (749 ohm each), and 30 fF
-xos tsa tsb osp osn cmcs2 cmrs ibias vdd 0 ota
+xos tsa tsb osp osn cmcs2 cmrs vcm ibs vdd 0 ota
+* its own bias input: an ota's ibias is its bias diode, so otas on one
+* source would share its 10 uA (each a third)
+Iibs vdd ibs 'ib'
 R1sa osn tsa 374 noisy=0
 R1sb osp tsb 374 noisy=0
 XCsa1 tsa bsa1 sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4

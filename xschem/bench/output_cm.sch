@@ -6,7 +6,7 @@ V {}
 S {}
 E {}
 T {output_cm bench: output common mode after the CMFB has settled, full-scale input.
-The op-amp is placed by name in the code block (ota: inp inn outp outn cmc cmref ibias vdd vss; cmfb: outp outn cmc cmref vcm phi1 phi1b phi3 phi3b vdd vss),
+The op-amp is placed by name in the code block (ota: inp inn outp outn cmc cmref vcm ibias vdd vss; cmfb: outp outn cmc cmref vcm phi1 phi1b phi3 phi3b vdd vss),
 its control net brought out to the bench (design review R3); signoff supplies the cells and the corner .params.} 0 -400 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 -160 0 0 {name=control only_toplevel=true
 value="* Defaults for a standalone ngspice run; signoff's corner .params come after and win.
@@ -25,7 +25,7 @@ Ep3b phi3b 0 vdd phi3 1
 Ep1b phi1b 0 vdd phi1 1
 * ---- the op-amp: ota and cmfb as opamp.sch joins them, the control net cmc
 * brought out to the bench ----
-xota xai xbi outp outn cmci cmref ibias vdd 0 ota
+xota xai xbi outp outn cmci cmref vcm ibias vdd 0 ota
 xcmfb outp outn cmcf cmref vcm phi1 phi1b phi3 phi3b vdd 0 cmfb
 * ---- the hold configuration (doc/sizing.md: Cin = Cfb = 0.55 pF, four MIM
 * units of 8.14 um as in the caparray, the kit's model at the corner's cap;

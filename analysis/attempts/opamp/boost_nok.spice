@@ -1,5 +1,10 @@
 * attempt boost_nok: analysis/attempts/opamp/boost.spice without the folding-node clamps MKA, MKB (an edited copy)
-.subckt ota inp inn outp outn cmc cmref ibias vdd vss
+* The benches give the ota a vcm pin since the drawn ota took its replica
+* cmref (commit after 4740771); this attempt's ota has none: a wrapper.
+.subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
+x9 inp inn outp outn cmc cmref ibias vdd vss ota9
+.ends
+.subckt ota9 inp inn outp outn cmc cmref ibias vdd vss
 *.PININFO inp:I inn:I outp:O outn:O cmc:I cmref:O ibias:B vdd:B vss:B
 xa fa fb inp inn tail vdd diffpair
 xb rb ra inp inn tail vdd diffpair

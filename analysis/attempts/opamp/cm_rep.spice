@@ -1,9 +1,8 @@
 * attempt cm_rep: an edited copy of netlist/ota.spice of commit 4a2a616 (the first cut, written by xschem from xschem/ota.sch); cmref from a 1/8 replica of the half circuit (a tail of 2 x 11.31/1.0 um on vbt, one a and one b input finger at vcm, a 1:3 mirror, a p source and cascode; XMB2 removed; the replica p source at W 8.4 um), run with cm_rep_cmfb.spice (Cs 50 fF)
-* The replica needs vcm, which the benches do not bring to the ota: this wrapper keeps the benches' pins and
-* gives the replica the corner's vcm from an ideal source (an attempt's test fixture, not a drawn part).
-.subckt ota inp inn outp outn cmc cmref ibias vdd vss
-xr inp inn outp outn cmc cmref ibias vdd vss vcmr ota_cmrep
-Vvcmr vcmr vss 'vcm'
+* The benches bring vcm to the ota since the drawn ota took this replica (the commit after 4740771;
+* at 4740771 a wrapper gave the replica the corner's vcm from an ideal source, the same value).
+.subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
+xr inp inn outp outn cmc cmref ibias vdd vss vcm ota_cmrep
 .ends
 .subckt ota_cmrep inp inn outp outn cmc cmref ibias vdd vss vcm
 *.PININFO inp:I inn:I outp:O outn:O cmc:I cmref:O ibias:B vdd:B vss:B

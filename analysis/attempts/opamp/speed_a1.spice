@@ -1,5 +1,10 @@
 * attempt speed_a1: an edited copy of netlist/ota.spice of commit 4a2a616 (the first cut, written by xschem from xschem/ota.sch); a slew booster on each side: two stacked NMOS diodes clamp the folding node, and their current, mirrored 1:1 and then 2:3 through a PMOS pair, is added at the other side's p source drain
-.subckt ota inp inn outp outn cmc cmref ibias vdd vss
+* The benches give the ota a vcm pin since the drawn ota took its replica
+* cmref (commit after 4740771); this attempt's ota has none: a wrapper.
+.subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
+x9 inp inn outp outn cmc cmref ibias vdd vss ota9
+.ends
+.subckt ota9 inp inn outp outn cmc cmref ibias vdd vss
 *.PININFO inp:I inn:I outp:O outn:O cmc:I cmref:O ibias:B vdd:B vss:B
 xa fa fb inp inn tail vdd diffpair
 xb rb ra inp inn tail vdd diffpair
@@ -106,4 +111,4 @@ XMD6 vss vss fold vss sky130_fd_pr__nfet_g5v0d10v5 L=0.8 W=13.70 nf=1 ad='int((n
 * Newton's start for every operating point (a .nodeset holds no node): this attempt's settled state at
 * ss 125 C, taken from its own ac bench's transient while exploring; without it the tran's first operating
 * point lands at 125 C on the second DC solution (inputs and outputs near vdd, the tail off).
-.nodeset v(cmc)=2.217586e+00 v(cmref)=2.227035e+00 v(outn)=1.637940e+00 v(outp)=1.637940e+00 v(xa)=1.647771e+00 v(xb)=1.647771e+00 v(xota.fa)=3.656789e-01 v(xota.fb)=3.656789e-01 v(xota.ra)=9.920225e-01 v(xota.rb)=9.920225e-01 v(xota.tail)=2.724475e+00 v(xota.vbt)=2.176663e+00 v(xota.vcn)=1.390465e+00 v(xota.vcp)=1.686496e+00 v(xota.xna.xr)=3.182857e-01 v(xota.xnb.xr)=3.182857e-01 v(xota.xpa)=2.847018e+00 v(xota.xpb)=2.847018e+00 v(xota.xr0)=2.857409e+00 
+.nodeset v(cmc)=2.217586e+00 v(cmref)=2.227035e+00 v(outn)=1.637940e+00 v(outp)=1.637940e+00 v(xa)=1.647771e+00 v(xb)=1.647771e+00 v(xota.x9.fa)=3.656789e-01 v(xota.x9.fb)=3.656789e-01 v(xota.x9.ra)=9.920225e-01 v(xota.x9.rb)=9.920225e-01 v(xota.x9.tail)=2.724475e+00 v(xota.x9.vbt)=2.176663e+00 v(xota.x9.vcn)=1.390465e+00 v(xota.x9.vcp)=1.686496e+00 v(xota.x9.xna.xr)=3.182857e-01 v(xota.x9.xnb.xr)=3.182857e-01 v(xota.x9.xpa)=2.847018e+00 v(xota.x9.xpb)=2.847018e+00 v(xota.x9.xr0)=2.857409e+00 

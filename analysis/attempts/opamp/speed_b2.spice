@@ -1,5 +1,10 @@
 * attempt speed_b2: an edited copy of netlist/ota.spice of commit 4a2a616 (the first cut, written by xschem from xschem/ota.sch); speed_a1 with the dummies off the signal nodes and the recycling factor K = 4 (mirror 1:4), the tail at 16 of 20 fingers
-.subckt ota inp inn outp outn cmc cmref ibias vdd vss
+* The benches give the ota a vcm pin since the drawn ota took its replica
+* cmref (commit after 4740771); this attempt's ota has none: a wrapper.
+.subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
+x9 inp inn outp outn cmc cmref ibias vdd vss ota9
+.ends
+.subckt ota9 inp inn outp outn cmc cmref ibias vdd vss
 *.PININFO inp:I inn:I outp:O outn:O cmc:I cmref:O ibias:B vdd:B vss:B
 xa fa fb inp inn tail vdd diffpair
 xb rb ra inp inn tail vdd diffpair
@@ -106,4 +111,4 @@ XMD6 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.8 W=13.70 nf=1 ad='int((nf
 * Newton's start for every operating point (a .nodeset holds no node): this attempt's settled state at
 * ss 125 C, taken from its own ac bench's transient while exploring; without it the tran's first operating
 * point lands at 125 C on the second DC solution (inputs and outputs near vdd, the tail off).
-.nodeset v(cmc)=2.185983e+00 v(cmref)=2.227082e+00 v(outn)=1.604547e+00 v(outp)=1.604547e+00 v(xa)=1.631496e+00 v(xb)=1.631496e+00 v(xota.fa)=3.735480e-01 v(xota.fb)=3.735480e-01 v(xota.ra)=9.570609e-01 v(xota.rb)=9.570609e-01 v(xota.tail)=2.695005e+00 v(xota.vbt)=2.176670e+00 v(xota.vcn)=1.390445e+00 v(xota.vcp)=1.686490e+00 v(xota.xna.xr)=3.394263e-01 v(xota.xnb.xr)=3.394263e-01 v(xota.xpa)=2.867659e+00 v(xota.xpb)=2.867659e+00 v(xota.xr0)=2.857372e+00 
+.nodeset v(cmc)=2.185983e+00 v(cmref)=2.227082e+00 v(outn)=1.604547e+00 v(outp)=1.604547e+00 v(xa)=1.631496e+00 v(xb)=1.631496e+00 v(xota.x9.fa)=3.735480e-01 v(xota.x9.fb)=3.735480e-01 v(xota.x9.ra)=9.570609e-01 v(xota.x9.rb)=9.570609e-01 v(xota.x9.tail)=2.695005e+00 v(xota.x9.vbt)=2.176670e+00 v(xota.x9.vcn)=1.390445e+00 v(xota.x9.vcp)=1.686490e+00 v(xota.x9.xna.xr)=3.394263e-01 v(xota.x9.xnb.xr)=3.394263e-01 v(xota.x9.xpa)=2.867659e+00 v(xota.x9.xpb)=2.867659e+00 v(xota.x9.xr0)=2.857372e+00 

@@ -1,5 +1,10 @@
 * attempt speed_b3: an edited copy of netlist/ota.spice of commit 4a2a616 (the first cut, written by xschem from xschem/ota.sch); speed_b2 with the tail-gate and n-cascode-gate diodes at 20 uA instead of 10 uA (stiffer bias lines)
-.subckt ota inp inn outp outn cmc cmref ibias vdd vss
+* The benches give the ota a vcm pin since the drawn ota took its replica
+* cmref (commit after 4740771); this attempt's ota has none: a wrapper.
+.subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
+x9 inp inn outp outn cmc cmref ibias vdd vss ota9
+.ends
+.subckt ota9 inp inn outp outn cmc cmref ibias vdd vss
 *.PININFO inp:I inn:I outp:O outn:O cmc:I cmref:O ibias:B vdd:B vss:B
 xa fa fb inp inn tail vdd diffpair
 xb rb ra inp inn tail vdd diffpair
@@ -106,4 +111,4 @@ XMD6 vss vss vss vss sky130_fd_pr__nfet_g5v0d10v5 L=0.8 W=13.70 nf=1 ad='int((nf
 * Newton's start for every operating point (a .nodeset holds no node): this attempt's settled state at
 * ss 125 C, taken from its own ac bench's transient while exploring; without it the tran's first operating
 * point lands at 125 C on the second DC solution (inputs and outputs near vdd, the tail off).
-.nodeset v(cmc)=2.185992e+00 v(cmref)=2.227082e+00 v(outn)=1.604562e+00 v(outp)=1.604562e+00 v(xa)=1.631503e+00 v(xb)=1.631503e+00 v(xota.fa)=3.735826e-01 v(xota.fb)=3.735826e-01 v(xota.ra)=9.570505e-01 v(xota.rb)=9.570505e-01 v(xota.tail)=2.695007e+00 v(xota.vbt)=2.176676e+00 v(xota.vcn)=1.390485e+00 v(xota.vcp)=1.686489e+00 v(xota.xna.xr)=3.394609e-01 v(xota.xnb.xr)=3.394609e-01 v(xota.xpa)=2.867652e+00 v(xota.xpb)=2.867652e+00 v(xota.xr0)=2.857371e+00 
+.nodeset v(cmc)=2.185992e+00 v(cmref)=2.227082e+00 v(outn)=1.604562e+00 v(outp)=1.604562e+00 v(xa)=1.631503e+00 v(xb)=1.631503e+00 v(xota.x9.fa)=3.735826e-01 v(xota.x9.fb)=3.735826e-01 v(xota.x9.ra)=9.570505e-01 v(xota.x9.rb)=9.570505e-01 v(xota.x9.tail)=2.695007e+00 v(xota.x9.vbt)=2.176676e+00 v(xota.x9.vcn)=1.390485e+00 v(xota.x9.vcp)=1.686489e+00 v(xota.x9.xna.xr)=3.394609e-01 v(xota.x9.xnb.xr)=3.394609e-01 v(xota.x9.xpa)=2.867652e+00 v(xota.x9.xpb)=2.867652e+00 v(xota.x9.xr0)=2.857371e+00 

@@ -20,6 +20,7 @@ cell is checked in Magic's drc(full) style.
 | tgate_min | 39.36 | 47.63 | 0.826 | 42.73 | 0.921 | 8 cells (both drawings), clean | 2 rings for the group (nfet_ring around 3 n fingers, pfet_ring around 3 p fingers) where the generators draw 4, one a fet instance; dummies in place beside the devices they match (n_dummy 1, p_dummy 1; the generators draw them as loose cells of their own); wiring of a, b, phi, vss, phib, vdd between its 6 devices; each row one shared-diffusion finger row (nutcap::mosrow) |
 | tgate_s2 | 106.23 | 198.12 | 0.536 | 118.77 | 0.894 | 8 cells (both drawings), clean | 2 rings for the group (nfet_ring around 6 n fingers, pfet_ring around 6 p fingers) where the generators draw 4, one a fet instance; dummies in place beside the devices they match (n_dummy 2, p_dummy 2; the generators draw them as loose cells of their own); wiring of a, b, phi, vss, phib, vdd between its 12 devices; each row one shared-diffusion finger row (nutcap::mosrow) |
 | tgate_l515 | 107.56 | 199.42 | 0.539 | 120.33 | 0.894 | 8 cells (both drawings), clean | 2 rings for the group (nfet_ring around 6 n fingers, pfet_ring around 6 p fingers) where the generators draw 4, one a fet instance; dummies in place beside the devices they match (n_dummy 2, p_dummy 2; the generators draw them as loose cells of their own); wiring of a, b, phi, vss, phib, vdd between its 12 devices; each row one shared-diffusion finger row (nutcap::mosrow) |
+| mimcap_50f | 29.72 | 35.59 | 0.835 | 35.59 | 0.835 | 2 cells (both drawings), clean | no ring in either; one device: no wiring between devices |
 | mimcap_100f | 55.86 | 63.95 | 0.873 | 63.95 | 0.873 | 2 cells (both drawings), clean | no ring in either; one device: no wiring between devices |
 | mimcap_400f | 212.49 | 228.38 | 0.930 | 228.38 | 0.930 | 2 cells (both drawings), clean | no ring in either; one device: no wiring between devices |
 | caparray | 4120.90 | 3074.40 | 1.340 | 3074.40 | 1.340 | 72 cells (both drawings), clean | no ring in either; dummies in place beside the devices they match (dummy_units 20; the generators draw them as loose cells of their own); wiring of bot_in_p, top_p, bot_fb_p, bot_in_n, top_n, bot_fb_n, vss between its 36 devices; 4 x 4 common-centroid placement, met2 tracks of equal length to the met3 bottom-plate buses |
@@ -32,4 +33,4 @@ cell is checked in Magic's drc(full) style.
 
 Magic's own cell boxes, without the implant and hvi layers that its GDS
 output grows around a fet's diffusion, sum to (um2, m as m / m as nf):
-tgate_min 46.69 / 42.61; tgate_s2 193.40 / 118.58; tgate_l515 194.70 / 120.14; mimcap_100f 63.95 / 63.95; mimcap_400f 228.38 / 228.38; caparray 3074.40 / 3074.40; mirror_n 593.53 / 479.19; mirror_p 516.73 / 362.64; mirror_n2 160.72 / 143.81; mirror_p2 187.88 / 167.99; diffpair 644.55 / 344.73; diffpair_n 119.65 / 79.88.
+tgate_min 46.69 / 42.61; tgate_s2 193.40 / 118.58; tgate_l515 194.70 / 120.14; mimcap_50f 35.59 / 35.59; mimcap_100f 63.95 / 63.95; mimcap_400f 228.38 / 228.38; caparray 3074.40 / 3074.40; mirror_n 593.53 / 479.19; mirror_p 516.73 / 362.64; mirror_n2 160.72 / 143.81; mirror_p2 187.88 / 167.99; diffpair 644.55 / 344.73; diffpair_n 119.65 / 79.88.
