@@ -2,9 +2,10 @@
 # opamp_attempts.tcl: the op-amp's recorded attempts at its unmet rows
 # (doc/attempts/opamp.md), run again on the op-amp's own benches.
 #
-# Each attempt is an ota netlist (and, for cm_rep, a cmfb netlist) in
-# analysis/attempts/opamp/: the first cut (commit 4a2a616), edited copies of
-# it, and the gain-boosted ota (the first line of each says what it is);
+# Each attempt is an ota netlist and a cmfb netlist in analysis/attempts/opamp/:
+# the first cut (commit 4a2a616, its cmfb cut1_cmfb.spice with Cs 100 fF),
+# edited copies of it, and the gain-boosted ota (the first line of each says
+# what it is);
 # `drawn` is netlist/ota.spice and netlist/cmfb.spice as they stand.  The
 # attempts whose ota has no vcm pin (all but cm_rep) wrap it in one that
 # has, as the benches place it since the drawn ota took a replica cmref.
@@ -40,14 +41,14 @@ set d analysis/attempts/opamp
 # name -> ota netlist, cmfb netlist, what it tries
 set attempt [dict create \
     drawn    [list netlist/ota.spice netlist/cmfb.spice "the drawn ota and cmfb: the first cut with cm_rep's replica cmref and Cs 50 fF"] \
-    cut1     [list $d/cut1.spice     netlist/cmfb.spice "the first cut (commit 4a2a616): no gain boosting"] \
-    boost    [list $d/boost.spice    netlist/cmfb.spice "gain boosting on all four cascodes (mirror_nb, boost_n, boost_p), folding-node clamps"] \
-    boost_nok [list $d/boost_nok.spice netlist/cmfb.spice "boost without the folding-node clamps"] \
-    speed_a1 [list $d/speed_a1.spice netlist/cmfb.spice "slew booster: the stranded current of a folding node added to the rising side"] \
-    speed_b2 [list $d/speed_b2.spice netlist/cmfb.spice "speed_a1, dummies off the signal nodes, K = 4, tail 16 fingers"] \
-    speed_b3 [list $d/speed_b3.spice netlist/cmfb.spice "speed_b2 with 20 uA in the tail-gate and n-cascode-gate diodes"] \
-    noise_a4 [list $d/noise_a4.spice netlist/cmfb.spice "n sources at W 4.0 um, L 0.5 um"] \
-    noise_g4 [list $d/noise_g4.spice netlist/cmfb.spice "n sources W 5.0 L 1.0 um, reference cascode W 20.55 um, vcn up, input halves 8 fingers"] \
+    cut1     [list $d/cut1.spice     $d/cut1_cmfb.spice "the first cut (commit 4a2a616): no gain boosting"] \
+    boost    [list $d/boost.spice    $d/cut1_cmfb.spice "gain boosting on all four cascodes (mirror_nb, boost_n, boost_p), folding-node clamps"] \
+    boost_nok [list $d/boost_nok.spice $d/cut1_cmfb.spice "boost without the folding-node clamps"] \
+    speed_a1 [list $d/speed_a1.spice $d/cut1_cmfb.spice "slew booster: the stranded current of a folding node added to the rising side"] \
+    speed_b2 [list $d/speed_b2.spice $d/cut1_cmfb.spice "speed_a1, dummies off the signal nodes, K = 4, tail 16 fingers"] \
+    speed_b3 [list $d/speed_b3.spice $d/cut1_cmfb.spice "speed_b2 with 20 uA in the tail-gate and n-cascode-gate diodes"] \
+    noise_a4 [list $d/noise_a4.spice $d/cut1_cmfb.spice "n sources at W 4.0 um, L 0.5 um"] \
+    noise_g4 [list $d/noise_g4.spice $d/cut1_cmfb.spice "n sources W 5.0 L 1.0 um, reference cascode W 20.55 um, vcn up, input halves 8 fingers"] \
     cm_rep   [list $d/cm_rep.spice   $d/cm_rep_cmfb.spice "cmref from a 1/8 replica of the half circuit, Cs 50 fF"]]
 # The benches run and the corner-temperatures of each: the worst of each row
 # on the schematic of the first cut (doc/opamp.md) and ss 125 C.
