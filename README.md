@@ -84,8 +84,8 @@ out fold vc vss, fold the node between the output's bottom devices and their
 cascode, where the op-amp's input half joins the n source's drain),
 `mirror_p` (1 : 4), `mirror_n2` and
 `mirror_p2` (1 : 2; bench: ratio error and output resistance at the swing
-edges; mirror_n's cascode row 13.70 x 0.8 um: doc/attempts/mirror_n_ratio_3.md), `mimcap_100f` (6.9 x 6.9 um) and
-`mimcap_400f` (14 x 14 um), with the tgate bench (Ron over 0.65 to 2.65 V,
+edges; mirror_n's cascode row 13.70 x 0.8 um: doc/attempts/mirror_n_ratio_3.md), `mimcap_50f` (4.88 x 4.88 um, the CMFB's Cs),
+`mimcap_100f` (6.9 x 6.9 um) and `mimcap_400f` (14 x 14 um), with the tgate bench (Ron over 0.65 to 2.65 V,
 charge left on 0.4 pF, tracking) and the mimcap bench (C and plate
 parasitics), at tt, ss and ff, each at -40, 27 and 125 C. Its limits come from
 `tclsh analysis/sizing.tcl`. One row, the tgate_s2 injection residual, is
@@ -97,9 +97,10 @@ the SHA is built yet, and each row is open in `signoff/pending`.
 
 `signoff/opamp.toml`: `ota` (the recycling folded cascode of doc/sizing.md,
 PMOS input split into two `diffpair` halves, two `mirror_n` recycling
-mirrors, p sources on the CMFB control net `cmc`, a port; bias from `ibias`),
-`cmfb` (the switched-capacitor CMFB: four `mimcap_100f`, eight `tgate_min`,
-on phi1 and phi3) and `opamp` (the two joined), schematic netlists only, no
+mirrors, p sources on the CMFB control net `cmc`, a port; bias from `ibias`;
+the CMFB's reference `cmref` from a 1/8 replica of the half circuit, its inputs at `vcm`),
+`cmfb` (the switched-capacitor CMFB: Cc two `mimcap_100f`, Cs two `mimcap_50f`, eight
+`tgate_min`, on phi1 and phi3) and `opamp` (the two joined), schematic netlists only, no
 layout yet. Eight benches at the 9 corner-temperatures in the SHA's hold
 configuration: ac (DC gain, the loop's crossover and phase margin, by
 Middlebrook's two injections), swing (DC gain with the outputs at 0.65 V and
@@ -112,7 +113,8 @@ figure, if the output common mode has not settled; the small-signal benches
 also stop if their operating point is not the settled state (the loop has a
 second DC solution, with the inputs and outputs near vdd). Every limit comes
 from `tclsh analysis/sizing.tcl` (doc/sizing.md, "Op-amp rows"). The drawn
-ota is the first cut, without gain boosting: its figures against the limits
+ota is the first cut with the replica cmref of attempt cm_rep, without gain
+boosting: its figures against the limits
 and the hand's predictions are in doc/opamp.md; every miss is listed in
 signoff/pending. `tclsh analysis/opamp_attempts.tcl ATTEMPT` runs the
 benches again on the attempts at the unmet rows (analysis/attempts/opamp/:

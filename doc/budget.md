@@ -69,8 +69,8 @@ netlists (ngspice alone, `time ngspice -b`, while designing), times its runs:
 | output_cm | 12.5 | 9 | 112 | 22 clocked periods, full-scale input (12 until commit 4740771) |
 | ota_noise | 10.2 | 9 | 92 | 10 clocked periods, then two .noise of 201 points on two more otas |
 | power | 11.3 | 9 | 102 | as output_cm |
-| offset | 4.2 | 40 | 168 | 10 clocked periods, one .op, under mismatch |
-| total | | 113 | 673 | 11.2 core-minutes (the rows' own figures; signoff's whole run measured 777 core s, below) |
+| offset | 9.9 | 40 | 396 | 16 clocked periods, one .op, under mismatch (10 until commit 39b7895) |
+| total | | 113 | 901 | 15.0 core-minutes (the rows' own figures; signoff's whole run measured 1122 core s, below) |
 
 Each run is about 60 transistors of the ota and 32 of the cmfb (the ota_noise
 bench 180 and 32). The extracted op-amp (the next step) adds every end
@@ -94,7 +94,17 @@ extracted op-amp scales to about 19 core-minutes, and with the primitives'
 4.7 the plan's 10 core-minutes for these benches (section 5) is passed by
 about 2.4 x. `tclsh analysis/opamp_attempts.tcl all` (9 attempts, 18 runs
 each at the corners doc/attempts/opamp.md names) took about 15 minutes
-wall on 4 cores; it is a study, not part of `make test`. and by the op-amp's own tests (tests/opamp_bench.test, about
+wall on 4 cores; it is a study, not part of `make test`.
+
+At commit 39b7895 (the replica cmref, Cs 50 fF, the noise bench's own bias
+sources, the offset bench at 16 periods; the offset bench timed again at
+tt 27 C, its row above) the same run took 142 s wall and 1122 core s
+(18.7 core-minutes) with nothing else running. The offset bench's 40 runs
+are now 35 % of it. With the primitives' 4.7 core-minutes the op-amp's and
+primitives' benches take 23 core-minutes on the schematic, 2.3 x the plan's
+10; the extracted op-amp's projection (1.5 x) is about 33. The offset
+bench's start is the first to shorten: each sample could start from the
+nominal's settled state instead of the servo's guess. and by the op-amp's own tests (tests/opamp_bench.test, about
 17 core s, 7 ngspice runs).
 
 `make mutants` now holds 51 planted mistakes (the five of analysis/opamp.tcl

@@ -1,19 +1,22 @@
 # The op-amp's attempts at its unmet rows
 
 Every figure below: `tclsh analysis/opamp_attempts.tcl ATTEMPT` at commit
-4740771 (the op-amp's own benches, benches/*.spice, unchanged; the test
-kit's fet corners, tests/kit.lib, with the MIM at its nominal capacitance,
-where signoff takes the corner's; at the corner-temperatures the script
-names, the worst of each row on the first cut). A cell reads the worst of
-those corners; ERROR is a run that stopped with the bench's own error. The
+76cbd0e (drawn and cm_rep at 39b7895, whose files for those two are the
+same): the op-amp's own benches, benches/*.spice, unchanged; the test kit's
+fet corners, tests/kit.lib, with the MIM at its nominal capacitance, where
+signoff takes the corner's; at the corner-temperatures the script names,
+the worst of each row on the first cut. A cell reads the worst of those
+corners; ERROR is a run that stopped with the bench's own error. The
 attempts' netlists are in analysis/attempts/opamp/, each saying in its
-first line what it changes. cut1 is the drawn ota (commit 4a2a616's
-netlist); its figures here differ from signoff's (doc/opamp.md) by the
-MIM's corner only.
+first line what it changes; the attempts on the first cut run with its
+cmfb (Cs 100 fF). drawn is netlist/ota.spice and netlist/cmfb.spice: cm_rep
+drawn; its figures here differ from signoff's (doc/opamp.md) by the MIM's
+corner and the test kit.
 
 | attempt | what it tries |
 |---|---|
-| cut1 | the first cut, the drawn ota |
+| drawn | the drawn ota and cmfb: the first cut with cm_rep's replica cmref and Cs 50 fF |
+| cut1 | the first cut (commit 4a2a616) |
 | boost | gain boosting on all four cascodes: mirror_nb (the output cascode's gate apart from the reference's, cascodes 7.265 x 0.5 um), boost_n (PMOS-input folded cascode, tail 3 uA) on the n cascodes, boost_p (NMOS-input folded cascode) on the p cascodes, vrn and vrp from self-cascodes, diode clamps on the folding nodes |
 | boost_nok | boost without the folding-node clamps |
 | speed_a1 | a slew booster: each folding node clamped by two stacked NMOS diodes, their current mirrored into the other side's p source drain |
@@ -26,26 +29,27 @@ MIM's corner only.
 | attempt | a0 dB | a_edge dB | ugf MHz | pm deg | sr V/us | t01 ns | cmfb_gain dB | output_cm mV | noise uV | power mW |
 |---|---|---|---|---|---|---|---|---|---|---|
 | limit | >= 67.8 | >= 67.8 | >= 270.9 | >= 65 | >= 283.6 | <= 8.0 | >= 58.2 | +-20 | <= 137.7 | <= 1.587 |
-| cut1 | 59.1 | 48.9 | 130.8 | 72.0 | 176.5 | 26.3 | 39.1 | +55.7 | 228.7 | 1.834 |
-| boost | 88.9 | 81.8 | 121.6 | 67.5 | 133.6 | 29.7 | 35.6 | -237.2 | 310.6 | 1.690 (one side stuck) |
-| boost_nok | 88.9 | - | 121.1 | 67.9 | 139.5 | 27.9 | 35.6 | -445.4 | 308.9 | 1.890 |
-| speed_a1 | 59.1 | - | 130.8 | 72.0 | 187.3 | 27.1 | 39.1 | +65.5 | ERROR | 1.828 |
-| speed_b2 | 58.3 | - | 145.2 | 70.9 | 163.2 | 25.5 | 39.5 | +54.1 | ERROR | 1.721 |
-| speed_b3 | 58.3 | - | 145.2 | 70.9 | 151.8 | 20.2 | 39.5 | +40.4 | ERROR | 1.796 |
-| noise_a4 | 58.6 | - | 126.2 | 70.7 | 176.3 | 25.8 | 39.3 | +43.9 | 213.8 | 1.840 |
-| noise_g4 | 62.8 | - | 115.9 | 61.7 | 144.4 | 30.8 | 43.3 | +50.2 | 181.8 | 1.736 |
-| cm_rep | 59.1 | - | 130.4 | 72.0 | 176.9 | 27.3 | 39.4 | -19.8 | 228.4 | 1.929 |
+| drawn | 59.1 | 48.3 | 130.3 | 72.0 | 176.9 | 27.3 | 39.4 | -19.7 | 232.3 | 1.929 |
+| cut1 | 59.1 | 48.9 | 130.8 | 72.0 | 176.5 | 26.3 | 39.1 | +55.7 | 232.1 | 1.834 |
+| boost | 88.9 | 81.8 | 121.6 | 67.5 | 133.6 | 29.7 | 35.6 | -237.2 | 309.3 | 1.690 (one side stuck) |
+| boost_nok | 88.9 | 81.8 | 121.1 | 67.9 | 139.5 | 27.9 | 35.6 | -445.4 | 307.3 | 1.890 |
+| speed_a1 | 59.1 | 48.9 | 130.8 | 72.0 | 187.3 | 27.1 | 39.1 | +65.5 | ERROR | 1.828 |
+| speed_b2 | 58.3 | 48.5 | 145.2 | 70.9 | 163.2 | 25.5 | 39.5 | +54.1 | 271.0 (ss 125 C ERROR) | 1.721 |
+| speed_b3 | 58.3 | 48.5 | 145.2 | 70.9 | 151.8 | 20.2 | 39.5 | +40.4 | 271.0 (ss 125 C ERROR) | 1.796 |
+| noise_a4 | 58.6 | 48.4 | 126.2 | 70.7 | 176.3 | 25.8 | 39.3 | +43.9 | 209.3 | 1.840 |
+| noise_g4 | 62.8 | 47.2 | 115.9 | 61.7 | 144.4 | 30.8 | 43.3 | +50.2 | 173.0 | 1.736 |
+| cm_rep | 59.1 | 48.3 | 130.4 | 72.0 | 176.9 | 27.3 | 39.4 | -19.8 | 232.3 | 1.929 |
 
 Corners run (each row's worst above): ac at ss 125, ss -40 and ff 125 C;
-swing at ss 125 and ff 125 C (cut1 and boost only); slew at ss 125 and
+swing at ss 125 and ff 125 C; slew at ss 125 and
 ss -40 C; power at ss 125 and ff 125 C; ota_noise at ff 125 and ss 125 C;
 output_cm at ss -40, ss 125, ff 125 and tt 27 C (the four values of each);
-cmfb at ss -40, ss 125 and ff 125 C. The speed attempts' ota_noise runs
-stop: the clocked op-amp of that bench does not settle at 125 C (its output
-common mode moves 16 mV in the last period). The attempts speed_a1, b2 and
-b3 carry a .nodeset of their own settled state at ss 125 C (a Newton start
-that holds no node); without it their transients start at 125 C on the
-second DC solution.
+cmfb at ss -40, ss 125 and ff 125 C. The speed attempts' ota_noise runs stop at some corners: the clocked
+op-amp of that bench does not settle at 125 C (its output common mode
+moves 15 to 17 mV in the last period), or a noise ota's operating point
+lies on the second DC solution. speed_a1, b2 and b3 carry a .nodeset of
+their own settled state at ss 125 C (a Newton start that holds no node);
+without it their transients start at 125 C on the second DC solution.
 
 ## Row by row
 
@@ -65,7 +69,7 @@ second DC solution.
   cascode's static current is 2 I_T for K = 3 (I_T + 2 x I_T/2) and
   (1 + (K - 1)/2) I_T in general, its Gm (1 + K) gm of a half at I_T/4, so
   for any K with the a and b halves equal Gm = (gm/Id) x I_static / 2: the
-  power row's 481 uA less 60 uA of bias gives, at the pair's 10.5 S/A,
+  power row's 481 uA less about 60 uA of bias gives, at the pair's 10.5 S/A,
   2.2 mS, 0.62 of the need. Three attempts at it (speed_b2's K = 4, the
   dummies off the signal nodes, speed_a1's slew booster) move it from 130.8
   to 145.2 MHz.
@@ -78,28 +82,33 @@ second DC solution.
   reach**: it needs the slew rate and the crossover above (the hand's
   10.75 ns to 0.05 % already assumes 210.9 V/us and 152 MHz). Three attempts
   (speed_a1, speed_b2, speed_b3).
-- opamp_noise: best 181.8 uV (noise_g4, whose phase margin falls to
-  61.7 deg) against 137.7 uV. **Out of reach at K = 3 and this load.** The b
-  halves' and the mirror reference's noise reach the output multiplied by
-  K, their power by K^2 = 9, where the signal gains K: with the n sources
-  made noiseless noise_g4 still reads 126 to 130 uV, the input pair alone
-  105 to 122 uV (ngspice's per-device noise summary while designing, not
-  a bench); the row leaves 137.7 uV for the whole op-amp. Three attempts
-  (noise_a4, noise_g4, and boost, whose n boosters add a third: 310.6 uV).
-- cmfb_gain: best 43.3 dB (noise_g4) against 58.2 dB. In the hold
-  configuration Cfb feeds about half of the output common mode back to the
+- opamp_noise: best 173.0 uV (noise_g4, whose phase margin falls to
+  61.7 deg) against 137.7 uV. **Out of reach at K = 3 with the folding
+  node's headroom.** The b halves' and the mirror reference's noise reach
+  the output multiplied by K, their power by K^2 = 9, where the signal gains
+  K. Split by device at ff 125 C (ngspice's per-device noise summary on the
+  noise bench while designing, not a bench): in noise_g4 everything but the
+  n sources gives 132.4 uV (the input pair alone 111.8 uV), so the n sources
+  may add at most 37.9 uV of the 137.7 uV against their 104.5 uV now: 7.6
+  times less noise power at the same current, so a gm/Id 7.6 times lower
+  (a source's noise current power goes as its gm), and an overdrive about
+  that many times larger, where the folding node leaves 0.25 to 0.35 V
+  across the source. Three attempts (noise_a4, noise_g4, and boost, whose n
+  boosters add their own: 309.3 uV).
+- cmfb_gain: best 43.3 dB (noise_g4) against 58.2 dB; the drawn ota
+  39.4 dB. In the hold configuration Cfb feeds about half of the output common mode back to the
   inputs, and the tail's low output resistance (0.37 to 0.67 V across it)
   turns that into output current: the ota's common-mode output resistance
   with its control net held is negative, and boosting, which raises the
   cascodes' resistance, lowers the loop gain (boost, 35.6 dB). Not shown out
   of reach: the levers left are a cascoded tail (no headroom at ss -40 C
   as drawn) and equal drain voltages for the a and b halves.
-- opamp_output_cm: **met by cm_rep** at the four corners run (-19.8 to
-  +12.3 mV), and not drawn: it needs vcm at the ota and a 50 fF capacitor
-  cell. The next change.
-- opamp_power: best 1.721 mW (speed_b2, ff 125 C) against 1.587 mW. Not out
-  of reach: the first cut draws 435 uA at DC at ss 125 C (1.44 mW) and
-  542 uA in the power bench, where the CMFB raises the p sources from 89 to
-  141 uA against the unequal rising and falling currents; speed_b2's
-  balance and the bias network at the hand's 40 uA are the levers left.
-  boost's 1.690 mW is read with one side's cascode off.
+- opamp_output_cm: **met by cm_rep**, and drawn (commit 39b7895): -17.2 to
+  +13.8 mV over the 9 corner-temperatures in signoff (doc/opamp.md).
+- opamp_power: best 1.721 mW (speed_b2, ff 125 C) against 1.587 mW; the
+  drawn ota 1.929 mW (its replica adds about 37 uA). Not out of reach: the
+  first cut draws 435 uA at DC at ss 125 C (1.44 mW) and 542 uA in the
+  power bench, where the CMFB raises the p sources from 89 to 141 uA against
+  the unequal rising and falling currents; speed_b2's balance and a smaller
+  replica are the levers left. boost's 1.690 mW is read with one side's
+  cascode off.
