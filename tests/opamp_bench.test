@@ -12,6 +12,8 @@
 #   state (the check allows 50 mV) stops the ac and cmfb benches the same
 #   way, 45 mV does not, and a deck edit that finds no text is an error;
 #   every ota of every op-amp bench has its own bias input and source;
+#   the cmfb bench's probe against the loop opened at the control port with
+#   its DC point held, at tt 27 C (architecture, section 5);
 #   the loop-gain method of the ac and cmfb benches against a loop known in
 #   closed form (tests/opamp/loopgain.spice), and the noise bench's reading
 #   of ngspice's integrated noise against kT/C (tests/opamp/ktc.spice).
@@ -275,3 +277,50 @@ test opampbench-ota-bias-shared {the check finds two otas on one bias input, and
     set none "Iib vdd ibias 'ib'\nxa a b c d e f g ibx vdd 0 ota\n"
     list [opampbench::ota_bias $two] [opampbench::ota_bias $none]
 }} -result {{2 {{xb shares ibias with xa}}} {1 {{xa: no source 'ib' from vdd into ibx}}}}
+
+# The cmfb bench's probe against the loop opened at the control port with
+# its DC point held (architecture, section 5; design review R3), at tt 27 C:
+# benches/cmfb.spice with its probe source Vzc replaced by a break, a
+# series L that is a short at DC (so the loop itself holds the operating
+# point) and, from the settled state on, 1e9 H (6.3e12 ohm at 1 kHz, open),
+# with the drive through 1 F (a short from 1 kHz on) into the ota's control
+# input; the cmfb's output loaded by a copy of the ota at the same DC point
+# (inputs and outputs held at the settled output common mode, its own bias
+# source), whose control input is the load the probe's loop has there.
+# T = -v(cmcf)/v(cmc).  Before the settled state the break is 1 pH and the
+# drive 1 aF, so the clocked transient runs the closed loop.
+proc opampbench::open_deck {} {
+    set deck [readfile benches/cmfb.spice]
+    set brk "Vzc cmc cmcf dc 0 ac 0\n"
+    set at "alter @vzc\[acmag\] = 1\n"
+    set rst "alterparam ocms = \$ocmv\n"
+    foreach t [list $brk $at $rst] {
+        if {[string first $t $deck] < 0} { error "benches/cmfb.spice has no '[string trim $t]'" }
+    }
+    set deck [string map [list $brk "Lbrk cmc cmcf 'lbrk'\nCinj cmc inj 'cinj'\nVinj inj 0 dc 0 ac 0\nxld ldi ldi ldo ldo cmcf ldr vcm ibl vdd 0 ota\nIibl vdd ibl 'ib'\nVldi ldi 0 'ocms'\nVldo ldo 0 'ocms'\n.param lbrk=1e-12 cinj=1e-18\n" \
+                                $rst "${rst}alterparam lbrk = 1e9\nalterparam cinj = 1\n"] $deck]
+    set deck [string range $deck 0 [string first $at $deck]-1]
+    append deck "alter @vinj\[acmag\] = 1\nac dec 40 1k 10g\nlet t = -v(cmcf)/v(cmc)\nlet tdb = db(t)\nlet tph = 180/pi*cph(t)\nlet gain_db = tdb\[0\]\nmeas ac ugf when tdb=0\nmeas ac phu find tph when tdb=0\nlet ugf_mhz = ugf/1e6\nlet pm_deg = 180 + phu\nprint gain_db ugf_mhz pm_deg\n.endc\n.end\n"
+    return $deck
+}
+
+test opampbench-cmfb-open-check {at tt 27 C the cmfb bench's probe reads the common-mode loop gain at 1 kHz within 2 dB and the phase margin within 10 deg of the loop opened at the control port with its DC point held} -body {opampbench::local {
+    lassign [opampbench::bench cmfb] rc1 text1
+    set deck [opampbench::open_deck]
+    set root $::nutcap_root
+    set path build/tests/opamp/cmfb_open.spice
+    set f [open $path w]
+    puts $f "* cmfb loop opened at the control port, tt 27 C (tests/opamp_bench.test)\n.lib $root/tests/kit.lib tt\n.temp 27"
+    foreach c {ota cmfb} { puts $f ".include $root/netlist/$c.spice" }
+    puts -nonewline $f $deck
+    close $f
+    lassign [opampbench::ngspice $path] rc2 text2
+    set p [opampbench::figures $text1]
+    set o [opampbench::figures $text2]
+    foreach n {gain_db pm_deg} {
+        if {![dict exists $p $n] || ![dict exists $o $n]} { error "no $n (probe rc $rc1, open rc $rc2)" }
+    }
+    set dg [expr {abs([lindex [dict get $p gain_db] 0] - [lindex [dict get $o gain_db] 0])}]
+    set dp [expr {abs([lindex [dict get $p pm_deg] 0] - [lindex [dict get $o pm_deg] 0])}]
+    list $rc1 $rc2 [expr {$dg <= 2}] [expr {$dp <= 10}]
+}} -result {0 0 1 1}
