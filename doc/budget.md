@@ -104,7 +104,10 @@ are now 35 % of it. With the primitives' 4.7 core-minutes the op-amp's and
 primitives' benches take 23 core-minutes on the schematic, 2.3 x the plan's
 10; the extracted op-amp's projection (1.5 x) is about 33. The offset
 bench's start is the first to shorten: each sample could start from the
-nominal's settled state instead of the servo's guess. and by the op-amp's own tests (tests/opamp_bench.test, about
+nominal's settled state instead of the servo's guess.
+`.ci/run` on a clean clone of commit 5b411b1 (all of `make test`: the own
+tests, 53 planted mistakes, the three sign-off configurations) took 14.1
+minutes wall and 44 core-minutes on the 8-core machine. and by the op-amp's own tests (tests/opamp_bench.test, about
 17 core s, 7 ngspice runs).
 
 `make mutants` now holds 51 planted mistakes (the five of analysis/opamp.tcl

@@ -70,6 +70,22 @@ moved 0.61 mV in two periods at period 11 at ff 125 C), and since commit
 39b7895 the offset bench runs 16 (with Cs at 50 fF, 4 of its 40 mismatch
 samples still moved 0.58 to 0.75 mV in the tenth).
 
+## The probe against the opened loop
+
+The plan asks that the cmfb bench's probe be checked at one corner against
+the loop opened at the control port with its DC point held.
+tests/opamp_bench.test (opampbench-cmfb-open-check, `tclsh tests/all.tcl`
+at commit 3f6fe9b, tt 27 C on the test kit) opens it with a series 1e9 H
+from the settled state on (a short at DC, so the loop itself holds the
+operating point), drives the ota's control input through 1 F, and loads
+the cmfb's output with a copy of the ota at the same DC point. The phase
+margins agree (82.0 deg by the probe, 81.3 deg opened) and so do the
+crossovers (70.8 and 71.3 MHz); the gain at 1 kHz reads 44.01 dB by the
+probe and 41.90 dB opened, 2.11 dB apart against the 2 dB the plan allows:
+a listed miss (signoff/pending), its cause not yet split (the load copy's
+outputs sit at AC ground where the loop's move; the servo's 10 Gohm loads
+the control net in the probe's loop only).
+
 ## What the figures say
 
 - Gain. Without boosters the swing edges read 48 to 58 dB, as the hand
