@@ -44,6 +44,7 @@ set attempt [dict create \
     cut1     [list $d/cut1.spice     $d/cut1_cmfb.spice "the first cut (commit 4a2a616): no gain boosting"] \
     boost    [list $d/boost.spice    $d/cut1_cmfb.spice "gain boosting on all four cascodes (mirror_nb, boost_n, boost_p), folding-node clamps"] \
     boost_nok [list $d/boost_nok.spice $d/cut1_cmfb.spice "boost without the folding-node clamps"] \
+    boost_clamp [list $d/boost_clamp.spice $d/cut1_cmfb.spice "boost with the n boosters' outputs clamped 0.3 V under vcn (ideal reference)"] \
     speed_a1 [list $d/speed_a1.spice $d/cut1_cmfb.spice "slew booster: the stranded current of a folding node added to the rising side"] \
     speed_b2 [list $d/speed_b2.spice $d/cut1_cmfb.spice "speed_a1, dummies off the signal nodes, K = 4, tail 16 fingers"] \
     speed_b3 [list $d/speed_b3.spice $d/cut1_cmfb.spice "speed_b2 with 20 uA in the tail-gate and n-cascode-gate diodes"] \
