@@ -96,7 +96,8 @@ the control net in the probe's loop only).
   reference and with it the output current, and the edges stayed near
   55 dB at ss 125 C (a run while designing, not kept). Its common mode under
   full-scale input is off by up to 240 mV (doc/attempts/opamp.md), so it is
-  not drawn.
+  not drawn; a clamp on the boosters' outputs (boost_clamp) halves that but
+  costs the gain at ff 125 C.
 - Speed. The loop's crossover (126 to 180 MHz) is where the hand put it
   (152 MHz at ss 125 C); the limit of 270.9 MHz needs about 1.6 x the
   transconductance that the power row leaves (doc/attempts/opamp.md). Each

@@ -2,7 +2,7 @@
 
 Every figure below: `tclsh analysis/opamp_attempts.tcl ATTEMPT` at commit
 76cbd0e (drawn and cm_rep at 39b7895, whose files for those two are the
-same): the op-amp's own benches, benches/*.spice, unchanged; the test kit's
+same; boost_clamp at 490eed5): the op-amp's own benches, benches/*.spice, unchanged; the test kit's
 fet corners, tests/kit.lib, with the MIM at its nominal capacitance, where
 signoff takes the corner's; at the corner-temperatures the script names,
 the worst of each row on the first cut. A cell reads the worst of those
@@ -19,6 +19,7 @@ corner and the test kit.
 | cut1 | the first cut (commit 4a2a616) |
 | boost | gain boosting on all four cascodes: mirror_nb (the output cascode's gate apart from the reference's, cascodes 7.265 x 0.5 um), boost_n (PMOS-input folded cascode, tail 3 uA) on the n cascodes, boost_p (NMOS-input folded cascode) on the p cascodes, vrn and vrp from self-cascodes, diode clamps on the folding nodes |
 | boost_nok | boost without the folding-node clamps |
+| boost_clamp | boost with each n booster's output clamped from below by an NMOS follower whose gate sits at vcn + 0.7 V (an ideal source: an exploration fixture), so the cascode gate stays within about 0.3 V of vcn while its mirror is off (commit 490eed5) |
 | speed_a1 | a slew booster: each folding node clamped by two stacked NMOS diodes, their current mirrored into the other side's p source drain |
 | speed_b2 | speed_a1, the dummies off the signal nodes, K = 4, the tail at 16 fingers |
 | speed_b3 | speed_b2, the tail-gate and n-cascode-gate diodes at 20 uA |
@@ -33,6 +34,7 @@ corner and the test kit.
 | cut1 | 59.1 | 48.9 | 130.8 | 72.0 | 176.5 | 26.3 | 39.1 | +55.7 | 232.1 | 1.834 |
 | boost | 88.9 | 81.8 | 121.6 | 67.5 | 133.6 | 29.7 | 35.6 | -237.2 | 309.3 | 1.690 (one side stuck) |
 | boost_nok | 88.9 | 81.8 | 121.1 | 67.9 | 139.5 | 27.9 | 35.6 | -445.4 | 307.3 | 1.890 |
+| boost_clamp | 65.1 | 60.0 | 122.8 | 68.6 | 136.2 | 29.5 | 35.5 | -101.4 | 290.8 | 1.916 |
 | speed_a1 | 59.1 | 48.9 | 130.8 | 72.0 | 187.3 | 27.1 | 39.1 | +65.5 | ERROR | 1.828 |
 | speed_b2 | 58.3 | 48.5 | 145.2 | 70.9 | 163.2 | 25.5 | 39.5 | +54.1 | 271.0 (ss 125 C ERROR) | 1.721 |
 | speed_b3 | 58.3 | 48.5 | 145.2 | 70.9 | 151.8 | 20.2 | 39.5 | +40.4 | 271.0 (ss 125 C ERROR) | 1.796 |
@@ -59,10 +61,14 @@ without it their transients start at 125 C on the second DC solution.
   240 mV off (boost, output_cm; without the clamps, boost_nok, 390 to
   450 mV). While the mirror is off the folding node rises, the booster
   pulls the cascode gate to its rail, and its few uA bring the gate back
-  only after the phase has ended. The repair left: a booster whose output
-  stays near its operating point (an output clamp) or that slews faster,
-  and an answer for the a half's current when its mirror turns off (as
-  speed_a1 does). Two attempts; not out of reach.
+  only after the phase has ended. A clamp on the booster's output
+  (boost_clamp) halves the common-mode error (-101.4 mV) but conducts at
+  ff 125 C, where the gain falls to 65.1 dB at vcm and 60.0 dB at the
+  edges: a clamp from a fixed offset to vcn does not track the cascode
+  gate over the corners. Three attempts; not shown out of reach: a clamp
+  referred to the booster's own operating point, a booster that slews
+  faster (more current), and an answer for the a half's current when its
+  mirror turns off (as speed_a1 does) are the repairs left.
 - opamp_ugf: best 145.2 MHz (speed_b2) against 270.9 MHz. **Out of reach
   at the power row.** The limit needs Gm = 2 pi 270.9 MHz x 0.948 pF /
   0.453 = 3.56 mS (doc/sizing.md's beta and CL,eff). The recycling folded
