@@ -82,9 +82,11 @@ the cmfb's output with a copy of the ota at the same DC point. The phase
 margins agree (82.0 deg by the probe, 81.3 deg opened) and so do the
 crossovers (70.8 and 71.3 MHz); the gain at 1 kHz reads 44.01 dB by the
 probe and 41.90 dB opened, 2.11 dB apart against the 2 dB the plan allows:
-a listed miss (signoff/pending), its cause not yet split (the load copy's
-outputs sit at AC ground where the loop's move; the servo's 10 Gohm loads
-the control net in the probe's loop only).
+a listed miss (signoff/pending), its cause not yet split. Runs while
+designing (not kept) rule out the servo's 10 Gohm (counted on the cmfb
+side of the opened loop: 41.90 dB unchanged; in the probe's current
+injection: 43.99 dB), and freeing the load copy's outputs (0.53 pF each
+instead of AC ground) moves the opened figure the other way, to 39.06 dB.
 
 ## What the figures say
 
