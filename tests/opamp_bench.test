@@ -9,8 +9,9 @@
 #   output_cm bench's 22: both stop with an error and a non-zero exit,
 #   printing no figure (design review R3);
 #   an operating point of the small-signal analysis 55 mV off the settled
-#   state (the check allows 50 mV) stops the ac and cmfb benches the same
-#   way, 45 mV does not, and a deck edit that finds no text is an error;
+#   state (the check allows 50 mV) stops the ac, cmfb, swing, offset and
+#   ota_noise benches the same way, 45 mV does not stop the ac bench, and a
+#   deck edit that finds no text is an error;
 #   every ota of every op-amp bench has its own bias input and source;
 #   the cmfb bench's probe against the loop opened at the control port with
 #   its DC point held, at tt 27 C (architecture, section 5);
@@ -55,11 +56,17 @@ namespace eval opampbench {
         }
         if {![regexp -lineanchor {^\.param vdd=[^\n]*$} $deck line]} { error "benches/$name.spice has no .param defaults line" }
         set deck [string map [list $line "$line\n$extra"] $deck]
+        return [rundeck ${name}[expr {$extra eq {} && $map eq {} ? {} : {_edit}}] $deck]
+    }
+
+    # A deck (from its .param line on) on the op-amp's schematic netlists at
+    # tt 27 C, written to build/tests/opamp/TAG.spice: {exit-code log-text}.
+    proc rundeck {tag deck} {
         set root $::nutcap_root
         file mkdir build/tests/opamp
-        set path build/tests/opamp/${name}[expr {$extra eq {} && $map eq {} ? {} : {_edit}}].spice
+        set path build/tests/opamp/$tag.spice
         set f [open $path w]
-        puts $f "* $name bench on the schematic netlists, tt 27 C (tests/opamp_bench.test)"
+        puts $f "* $tag on the schematic netlists, tt 27 C (tests/opamp_bench.test)"
         puts $f ".lib $root/tests/kit.lib tt"
         puts $f ".temp 27"
         foreach c {ota cmfb} { puts $f ".include $root/netlist/$c.spice" }
@@ -236,6 +243,16 @@ test opampbench-dcstate-cmfb-past {the cmfb bench's operating point 55 mV off th
     list [expr {$rc != 0}] [regexp {Error: the operating point is not the settled state} $text] [dict exists $d gain_db]
 }} -result {1 1 0}
 
+test opampbench-dcstate-others-past {the swing, offset and ota_noise benches' operating points 55 mV off the settled state: each stops with an error and no figure} -body {opampbench::local {
+    set out {}
+    foreach {b fig} {swing a_hi_db offset vos_mv ota_noise samp_uv} {
+        lassign [opampbench::bench $b {} [opampbench::moved 55]] rc text
+        set d [opampbench::figures $text]
+        lappend out [list $b [expr {$rc != 0}] [regexp {Error: the operating point is not the settled state} $text] [dict exists $d $fig]]
+    }
+    set out
+}} -result {{swing 1 1 0} {offset 1 1 0} {ota_noise 1 1 0}}
+
 test opampbench-map-garbled {a deck edit whose text is not in the bench is an error, not a silent run} -body {opampbench::local {
     catch {opampbench::bench ac {} [list {alterparam ocms = $nothing} x]} msg
     set msg
@@ -306,15 +323,7 @@ proc opampbench::open_deck {} {
 
 test opampbench-cmfb-open-check {at tt 27 C the cmfb bench's probe reads the common-mode loop gain at 1 kHz within 2 dB and the phase margin within 10 deg of the loop opened at the control port with its DC point held} -body {opampbench::local {
     lassign [opampbench::bench cmfb] rc1 text1
-    set deck [opampbench::open_deck]
-    set root $::nutcap_root
-    set path build/tests/opamp/cmfb_open.spice
-    set f [open $path w]
-    puts $f "* cmfb loop opened at the control port, tt 27 C (tests/opamp_bench.test)\n.lib $root/tests/kit.lib tt\n.temp 27"
-    foreach c {ota cmfb} { puts $f ".include $root/netlist/$c.spice" }
-    puts -nonewline $f $deck
-    close $f
-    lassign [opampbench::ngspice $path] rc2 text2
+    lassign [opampbench::rundeck cmfb_open [opampbench::open_deck]] rc2 text2
     set p [opampbench::figures $text1]
     set o [opampbench::figures $text2]
     foreach n {gain_db pm_deg} {

@@ -124,11 +124,7 @@ let a_hi_db = db((v(outp) - v(outn))/(v(xa) - v(xb)))
 print a_hi_db
 alter vza dc = -1
 alter vzb dc = 1
-* The small-signal analysis must run at the settled state, not at the
-* second DC solution: an operating point whose output common mode is more
-* than 50 mV off the servo's target stops the bench with an error and no
-* figure (the second solution lies volts off; the first cut's own state at
-* ff 125 C lay 12 mV off).
+* the same check for the other edge's operating point
 op
 let docm = abs((v(outp)+v(outn))/2 - $ocmv)
 if docm > 50m

@@ -1,6 +1,6 @@
 * attempt boost: the gain-boosted ota as xschem wrote it (make netlist) from schematics drawn for this attempt and not kept in xschem/ (the drawn ota stays the first cut): the first cut with mirror_nb (mirror_n with the output cascode gate apart, cascodes 7.265/0.5 um), four boosters (boost_n: PMOS-input folded cascode; boost_p: NMOS-input folded cascode), vrn and vrp from self-cascodes, diode clamps MKA, MKB on the folding nodes
 * The benches give the ota a vcm pin since the drawn ota took its replica
-* cmref (commit after 4740771); this attempt's ota has none: a wrapper.
+* cmref (commit 39b7895); this attempt's ota has none: a wrapper.
 .subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
 x9 inp inn outp outn cmc cmref ibias vdd vss ota9
 .ends

@@ -1,6 +1,6 @@
 * attempt boost_clamp: analysis/attempts/opamp/boost.spice (an edited copy) with each n booster's output clamped from below: an NMOS follower from vdd (4 x 0.5 um) whose gate sits at vcn + 0.7 V, from an ideal source (an exploration fixture: no drawn bias gives that voltage yet), so that the cascode gate stays within about 0.3 V under vcn while its mirror is off
 * The benches give the ota a vcm pin since the drawn ota took its replica
-* cmref (commit after 4740771); this attempt's ota has none: a wrapper.
+* cmref (commit 39b7895); this attempt's ota has none: a wrapper.
 .subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
 x9 inp inn outp outn cmc cmref ibias vdd vss ota9
 .ends

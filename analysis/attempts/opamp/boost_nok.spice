@@ -1,6 +1,6 @@
 * attempt boost_nok: analysis/attempts/opamp/boost.spice without the folding-node clamps MKA, MKB (an edited copy)
 * The benches give the ota a vcm pin since the drawn ota took its replica
-* cmref (commit after 4740771); this attempt's ota has none: a wrapper.
+* cmref (commit 39b7895); this attempt's ota has none: a wrapper.
 .subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
 x9 inp inn outp outn cmc cmref ibias vdd vss ota9
 .ends

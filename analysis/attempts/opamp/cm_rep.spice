@@ -1,5 +1,5 @@
 * attempt cm_rep: an edited copy of netlist/ota.spice of commit 4a2a616 (the first cut, written by xschem from xschem/ota.sch); cmref from a 1/8 replica of the half circuit (a tail of 2 x 11.31/1.0 um on vbt, one a and one b input finger at vcm, a 1:3 mirror, a p source and cascode; XMB2 removed; the replica p source at W 8.4 um), run with cm_rep_cmfb.spice (Cs 50 fF)
-* The benches bring vcm to the ota since the drawn ota took this replica (the commit after 4740771;
+* The benches bring vcm to the ota since the drawn ota took this replica (commit 39b7895;
 * at 4740771 a wrapper gave the replica the corner's vcm from an ideal source, the same value).
 .subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
 xr inp inn outp outn cmc cmref ibias vdd vss vcm ota_cmrep

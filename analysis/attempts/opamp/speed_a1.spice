@@ -1,6 +1,6 @@
 * attempt speed_a1: an edited copy of netlist/ota.spice of commit 4a2a616 (the first cut, written by xschem from xschem/ota.sch); a slew booster on each side: two stacked NMOS diodes clamp the folding node, and their current, mirrored 1:1 and then 2:3 through a PMOS pair, is added at the other side's p source drain
 * The benches give the ota a vcm pin since the drawn ota took its replica
-* cmref (commit after 4740771); this attempt's ota has none: a wrapper.
+* cmref (commit 39b7895); this attempt's ota has none: a wrapper.
 .subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
 x9 inp inn outp outn cmc cmref ibias vdd vss ota9
 .ends

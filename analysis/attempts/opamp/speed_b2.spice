@@ -1,6 +1,6 @@
 * attempt speed_b2: an edited copy of netlist/ota.spice of commit 4a2a616 (the first cut, written by xschem from xschem/ota.sch); speed_a1 with the dummies off the signal nodes and the recycling factor K = 4 (mirror 1:4), the tail at 16 of 20 fingers
 * The benches give the ota a vcm pin since the drawn ota took its replica
-* cmref (commit after 4740771); this attempt's ota has none: a wrapper.
+* cmref (commit 39b7895); this attempt's ota has none: a wrapper.
 .subckt ota inp inn outp outn cmc cmref vcm ibias vdd vss
 x9 inp inn outp outn cmc cmref ibias vdd vss ota9
 .ends
