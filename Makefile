@@ -12,7 +12,7 @@ CELLS   = tgate_min tgate_s2 tgate_l515 mimcap_50f mimcap_100f mimcap_400f capar
 # Cells of signoff/opamp.toml: netlists only until their layout (the next step).
 OPAMP_CELLS = ota cmfb opamp
 # Benches written from xschem/bench/BENCH.sch.
-BENCHES = tgate mimcap caparray diffpair mirror ac swing slew cmfb output_cm ota_noise power offset
+BENCHES = tgate mimcap caparray diffpair mirror opamp_ac opamp_swing opamp_slew opamp_cmfb opamp_output_cm opamp_noise opamp_power opamp_offset
 
 .PHONY: all views netlist layout devices sizing area check-structure test tests signoff mutants clean
 

@@ -61,7 +61,7 @@ proc least_of {pairs} {
 
 # ---- gain -------------------------------------------------------------------
 
-# ac.a0_db (min): the gain at vcm is the highest of the swing (every cascode
+# opamp_ac.a0_db (min): the gain at vcm is the highest of the swing (every cascode
 # and source keeps more than its |Vds| at either edge), so the row takes the
 # swing edges' limit, limit_opamp_a_edge_db (1/(A beta) <= finite_gain at
 # ss 125 C; design review R6), as sha.tcl prints it.
@@ -108,12 +108,12 @@ proc opamp_speed {d} {
                 sr [expr {$s*$sr}] tau [expr {$tau/$s}]]
 }
 
-# slew.sr_v_us (min, V/s): the slew rate of opamp_speed, each output rising
+# opamp_slew.sr_v_us (min, V/s): the slew rate of opamp_speed, each output rising
 # and falling ("Sample and Hold Amplifiers for Pipelined A/D Converters",
 # section 1.2, Eq. 2).
 proc opamp_sr_limit {d} { return [dict get [opamp_speed $d] sr] }
 
-# ac.ugf_mhz (min, Hz): the crossover of A beta whose closed loop has the
+# opamp_ac.ugf_mhz (min, Hz): the crossover of A beta whose closed loop has the
 # tau of opamp_speed.  sha.tcl's two-pole loop: tau = (1 + fu/fnd)/(2 pi fu)
 # and PM = 90 - atan(fu/fnd) deg; at the PM row's limit (pm_min, 65 deg)
 # fu/fnd = tan(90 - pm_min), so fu >= (1 + tan(90 - pm_min))/(2 pi tau):
@@ -157,7 +157,7 @@ proc cm_kick {d} {
     return [list $q $c [expr {$q/$c}]]
 }
 
-# cmfb.ugf_mhz (min, Hz): the kick must fall to its share of the output CM
+# opamp_cmfb.ugf_mhz (min, Hz): the kick must fall to its share of the output CM
 # row, (1 - static_share) row, within the hold time: a first-order decay at
 # the loop's crossover, kick exp(-2 pi f t_hold) <= share, so
 # f >= ln(kick/share)/(2 pi t_hold).  A kick already inside its share needs
@@ -193,7 +193,7 @@ proc cmfb_static {d} {
                 share [expr {[olv cm static_share]*[olv cm row]}]]
 }
 
-# cmfb.gain_db (min, as a ratio): dI r/(1 + T) <= share, T >= dI r/share - 1;
+# opamp_cmfb.gain_db (min, as a ratio): dI r/(1 + T) <= share, T >= dI r/share - 1;
 # at least 1 (0 dB) when dI r is inside the share already.
 proc cmfb_gain_limit {d} {
     set s [cmfb_static $d]
@@ -201,7 +201,7 @@ proc cmfb_gain_limit {d} {
     return [expr {$t < 1.0 ? 1.0 : $t}]
 }
 
-# cmfb.pm_deg (min, deg): the CM loop as two poles, L = wu/(s (1 + s/p2)).
+# opamp_cmfb.pm_deg (min, deg): the CM loop as two poles, L = wu/(s (1 + s/p2)).
 # The CM step's error decays with the closed-loop poles, s^2 + p2 s + p2 wu
 # = 0: real part p2/2 while they are complex (p2 < 4 wu), and the slower
 # pole, p2/2 (1 - sqrt(1 - 4 wu/p2)), lies above wu when they are real; so
@@ -216,7 +216,7 @@ proc cmfb_pm_limit {} {
     return [expr {90 - atan($x/$r)*180/acos(-1)}]
 }
 
-# output_cm.err_mv (within +-, V): the plan's derived row (Nutcap
+# opamp_output_cm.err_mv (within +-, V): the plan's derived row (Nutcap
 # architecture, section 1; design review R3).
 proc opamp_cm_limit {} { return [olv cm row] }
 
@@ -233,7 +233,7 @@ proc opamp_noise_budget {total ktc sw} {
     return [expr {sqrt($b2)}]
 }
 
-# ota_noise.total_uv (max, V): the least budget of sha.tcl's two noise
+# opamp_noise.total_uv (max, V): the least budget of sha.tcl's two noise
 # corners (ss 125 C cap high, ff 125 C cap low: the most kT/Cs), the hand's
 # op-amp noise there (sampling and hold phases in rss) beside it.
 # Returns {corner budget hand} (V).
@@ -250,7 +250,7 @@ proc opamp_noise_limit {d} {
 
 # ---- power ------------------------------------------------------------------
 
-# power.total_mw (max, W): the power row less sha.tcl's power margin, less
+# opamp_power.total_mw (max, W): the power row less sha.tcl's power margin, less
 # what the rest of the SHA takes by sha.tcl's proc power (the switches with
 # their drivers and wiring, the level shifters, the clock cells).
 proc opamp_power_limit {d} {
@@ -272,7 +272,7 @@ proc opamp_power_hand {d} {
 # The smaller of two {tag value} limits.
 proc offset_pick {a b} { return [least_of [list $a $b]] }
 
-# offset.vos_mv (within +-, V), tt 27 C, 40 samples.  The hand sigma of the
+# opamp_offset.vos_mv (within +-, V), tt 27 C, 40 samples.  The hand sigma of the
 # op-amp's input-referred offset from the kit's threshold mismatch
 # (parts.tcl: avt / sqrt(w l) a device; pfet avt parts.tcl's pair, nfet
 # sha.tcl's avt_n), the currents of the design point (I_T, halves I_T/4,
@@ -395,19 +395,19 @@ proc opamp_markdown {rows} {
     foreach x $rows { set v([lindex $x 0]) [lindex $x 1]; set u([lindex $x 0]) [lindex $x 2] }
     # row figure kind limit prediction
     set map {
-        a0        ac.a0_db                     min   limit_opamp_a0_db     pred_opamp_a0_db
-        ugf       ac.ugf_mhz                   min   limit_opamp_ugf_mhz   pred_opamp_ugf_mhz
-        pm        ac.pm_deg                    min   limit_opamp_pm_deg    pred_opamp_pm_deg
-        a_edge    {swing.a_lo_db swing.a_hi_db} min  limit_opamp_a_edge_db pred_opamp_a_edge_db
-        sr        slew.sr_v_us                 min   limit_opamp_sr_v_us   pred_opamp_sr_v_us
-        t01       slew.t01_ns                  max   limit_opamp_t01_ns    pred_opamp_t01_ns
-        cmfb_gain cmfb.gain_db                 min   limit_cmfb_gain_db    -
-        cmfb_ugf  cmfb.ugf_mhz                 min   limit_cmfb_ugf_mhz    -
-        cmfb_pm   cmfb.pm_deg                  min   limit_cmfb_pm_deg     -
-        output_cm output_cm.err_mv             range limit_opamp_cm_mv     -
-        noise     ota_noise.total_uv           max   limit_opamp_noise_uv  pred_opamp_noise_uv
-        power     power.total_mw               max   limit_opamp_power_mw  pred_opamp_power_mw
-        offset    offset.vos_mv                sigma limit_opamp_offset_mv pred_opamp_offset_mv
+        a0        opamp_ac.a0_db                     min   limit_opamp_a0_db     pred_opamp_a0_db
+        ugf       opamp_ac.ugf_mhz                   min   limit_opamp_ugf_mhz   pred_opamp_ugf_mhz
+        pm        opamp_ac.pm_deg                    min   limit_opamp_pm_deg    pred_opamp_pm_deg
+        a_edge    {opamp_swing.a_lo_db opamp_swing.a_hi_db} min  limit_opamp_a_edge_db pred_opamp_a_edge_db
+        sr        opamp_slew.sr_v_us                 min   limit_opamp_sr_v_us   pred_opamp_sr_v_us
+        t01       opamp_slew.t01_ns                  max   limit_opamp_t01_ns    pred_opamp_t01_ns
+        cmfb_gain opamp_cmfb.gain_db                 min   limit_cmfb_gain_db    -
+        cmfb_ugf  opamp_cmfb.ugf_mhz                 min   limit_cmfb_ugf_mhz    -
+        cmfb_pm   opamp_cmfb.pm_deg                  min   limit_cmfb_pm_deg     -
+        output_cm opamp_output_cm.err_mv             range limit_opamp_cm_mv     -
+        noise     opamp_noise.total_uv           max   limit_opamp_noise_uv  pred_opamp_noise_uv
+        power     opamp_power.total_mw               max   limit_opamp_power_mw  pred_opamp_power_mw
+        offset    opamp_offset.vos_mv                sigma limit_opamp_offset_mv pred_opamp_offset_mv
     }
     set o {}
     lappend o "" "## Op-amp rows" ""

@@ -53,9 +53,9 @@ set attempt [dict create \
     cm_rep   [list $d/cm_rep.spice   $d/cm_rep_cmfb.spice "cmref from a 1/8 replica of the half circuit, Cs 50 fF"]]
 # The benches run and the corner-temperatures of each: the worst of each row
 # on the schematic of the first cut (doc/opamp.md) and ss 125 C.
-set benches {ac {ss 125 ss -40 ff 125} swing {ss 125 ff 125} slew {ss 125 ss -40} power {ss 125 ff 125}
-             ota_noise {ff 125 ss 125} output_cm {ss -40 ss 125 ff 125 tt 27}
-             cmfb {ss -40 ss 125 ff 125}}
+set benches {opamp_ac {ss 125 ss -40 ff 125} opamp_swing {ss 125 ff 125} opamp_slew {ss 125 ss -40}
+             opamp_power {ss 125 ff 125} opamp_noise {ff 125 ss 125}
+             opamp_output_cm {ss -40 ss 125 ff 125 tt 27} opamp_cmfb {ss -40 ss 125 ff 125}}
 
 if {![llength $argv]} {fail "usage: tclsh analysis/opamp_attempts.tcl ATTEMPT ... (one of: [dict keys $attempt] all)"}
 set names {}

@@ -10,7 +10,7 @@
 #   printing no figure (design review R3);
 #   an operating point of the small-signal analysis 55 mV off the settled
 #   state (the check allows 50 mV) stops the ac, cmfb, swing, offset and
-#   ota_noise benches the same way, 45 mV does not stop the ac bench, and a
+#   opamp_noise benches the same way, 45 mV does not stop the ac bench, and a
 #   deck edit that finds no text is an error;
 #   every ota of every op-amp bench has its own bias input and source;
 #   the cmfb bench's probe against the loop opened at the control port with
@@ -157,7 +157,7 @@ test opampbench-offset-samples {the offset row runs over 40 mismatch samples, th
 }} -result {1 13}
 
 test opampbench-ac-runs {the ac bench settles and prints its figures at tt 27 C, each a number in range; its loop gain over the op-amp's gain at 1 kHz is the feedback factor, between the capacitors' 0.376 (0.3 pF at the top plate) and 0.5 (none)} -body {opampbench::local {
-    lassign [opampbench::bench ac] rc text
+    lassign [opampbench::bench opamp_ac] rc text
     set d [opampbench::figures $text]
     set out [list $rc]
     foreach {n lo hi} {a0_db 40 100 t0_db 30 100 ugf_mhz 20 2000 pm_deg 0 120} {
@@ -171,14 +171,14 @@ test opampbench-ac-runs {the ac bench settles and prints its figures at tt 27 C,
 }} -result {0 1 1 1 1 1}
 
 test opampbench-unsettled-ac {started 0.75 V off, the ac bench stops with an error and a non-zero exit, and prints no figure} -body {opampbench::local {
-    lassign [opampbench::bench ac ".param ocms=2.4"] rc text
+    lassign [opampbench::bench opamp_ac ".param ocms=2.4"] rc text
     set d [opampbench::figures $text]
     list [expr {$rc != 0}] [regexp {Error: the CMFB has not settled} $text] \
          [dict exists $d a0_db] [dict exists $d ugf_mhz] [dict exists $d pm_deg]
 }} -result {1 1 0 0 0}
 
 test opampbench-unsettled-output-cm {started 1.55 V off, the output_cm bench (22 periods: from 0.75 V off it settles) stops with an error and prints no err_mv} -body {opampbench::local {
-    lassign [opampbench::bench output_cm ".param ocms=3.2"] rc text
+    lassign [opampbench::bench opamp_output_cm ".param ocms=3.2"] rc text
     set d [opampbench::figures $text]
     list [expr {$rc != 0}] [regexp {Error: the CMFB has not settled} $text] [dict exists $d err_mv]
 }} -result {1 1 0}
@@ -199,7 +199,7 @@ proc opampbench::loopgain_with {bench} {
 
 test opampbench-loopgain-method {Middlebrook's two injections, combined as the ac and the cmfb benches combine them, read a known loop exactly: within 0.01 dB and 0.1 deg, where one injection alone is 0.85 dB off} -body {opampbench::local {
   set all {}
-  foreach bench {ac cmfb} {
+  foreach bench {opamp_ac opamp_cmfb} {
     lassign [opampbench::loopgain_with $bench] rc text
     set d [opampbench::figures $text]
     foreach n {lf_db lf_true_db lf_tv_db hf_mag hf_true_mag hf_ph hf_true_ph} { set $n [lindex [dict get $d $n] 0] }
@@ -225,38 +225,38 @@ proc opampbench::moved {mv} {
 }
 
 test opampbench-dcstate-ac-past {the ac bench's operating point 55 mV off the settled state (the limit 50 mV): an error, a non-zero exit and no figure} -body {opampbench::local {
-    lassign [opampbench::bench ac {} [opampbench::moved 55]] rc text
+    lassign [opampbench::bench opamp_ac {} [opampbench::moved 55]] rc text
     set d [opampbench::figures $text]
     list [expr {$rc != 0}] [regexp {Error: the operating point is not the settled state} $text] \
          [dict exists $d a0_db] [dict exists $d ugf_mhz] [dict exists $d pm_deg]
 }} -result {1 1 0 0 0}
 
 test opampbench-dcstate-ac-inside {the ac bench's operating point 45 mV off the settled state: the bench runs and prints its figures} -body {opampbench::local {
-    lassign [opampbench::bench ac {} [opampbench::moved 45]] rc text
+    lassign [opampbench::bench opamp_ac {} [opampbench::moved 45]] rc text
     set d [opampbench::figures $text]
     list $rc [regexp {Error} $text] [dict exists $d a0_db] [dict exists $d ugf_mhz] [dict exists $d pm_deg]
 }} -result {0 0 1 1 1}
 
 test opampbench-dcstate-cmfb-past {the cmfb bench's operating point 55 mV off the settled state: an error and no figure} -body {opampbench::local {
-    lassign [opampbench::bench cmfb {} [opampbench::moved 55]] rc text
+    lassign [opampbench::bench opamp_cmfb {} [opampbench::moved 55]] rc text
     set d [opampbench::figures $text]
     list [expr {$rc != 0}] [regexp {Error: the operating point is not the settled state} $text] [dict exists $d gain_db]
 }} -result {1 1 0}
 
-test opampbench-dcstate-others-past {the swing, offset and ota_noise benches' operating points 55 mV off the settled state: each stops with an error and no figure} -body {opampbench::local {
+test opampbench-dcstate-others-past {the opamp_swing, opamp_offset and opamp_noise benches' operating points 55 mV off the settled state: each stops with an error and no figure} -body {opampbench::local {
     set out {}
-    foreach {b fig} {swing a_hi_db offset vos_mv ota_noise samp_uv} {
+    foreach {b fig} {opamp_swing a_hi_db opamp_offset vos_mv opamp_noise samp_uv} {
         lassign [opampbench::bench $b {} [opampbench::moved 55]] rc text
         set d [opampbench::figures $text]
         lappend out [list $b [expr {$rc != 0}] [regexp {Error: the operating point is not the settled state} $text] [dict exists $d $fig]]
     }
     set out
-}} -result {{swing 1 1 0} {offset 1 1 0} {ota_noise 1 1 0}}
+}} -result {{opamp_swing 1 1 0} {opamp_offset 1 1 0} {opamp_noise 1 1 0}}
 
 test opampbench-map-garbled {a deck edit whose text is not in the bench is an error, not a silent run} -body {opampbench::local {
-    catch {opampbench::bench ac {} [list {alterparam ocms = $nothing} x]} msg
+    catch {opampbench::bench opamp_ac {} [list {alterparam ocms = $nothing} x]} msg
     set msg
-}} -result {benches/ac.spice holds 'alterparam ocms = $nothing' 0 times, not once}
+}} -result {benches/opamp_ac.spice holds 'alterparam ocms = $nothing' 0 times, not once}
 
 # Every ota of an op-amp bench has a bias input of its own, driven by its own
 # current source of 'ib' from vdd: an ota's ibias pin is its bias diode, so
@@ -280,14 +280,14 @@ proc opampbench::ota_bias {text} {
     return [list [expr {[llength $nets]/2}] $bad]
 }
 
-test opampbench-ota-bias-own {each ota of each op-amp bench has its own bias input and current source (the ota_noise bench has three otas)} -body {opampbench::local {
+test opampbench-ota-bias-own {each ota of each op-amp bench has its own bias input and current source (the opamp_noise bench has three otas)} -body {opampbench::local {
     set out {}
-    foreach b {ac swing slew cmfb output_cm ota_noise power offset} {
+    foreach b {opamp_ac opamp_swing opamp_slew opamp_cmfb opamp_output_cm opamp_noise opamp_power opamp_offset} {
         lassign [opampbench::ota_bias [opampbench::readfile benches/$b.spice]] n bad
         lappend out "$b $n [llength $bad]"
     }
     set out
-}} -result {{ac 1 0} {swing 1 0} {slew 1 0} {cmfb 1 0} {output_cm 1 0} {ota_noise 3 0} {power 1 0} {offset 1 0}}
+}} -result {{opamp_ac 1 0} {opamp_swing 1 0} {opamp_slew 1 0} {opamp_cmfb 1 0} {opamp_output_cm 1 0} {opamp_noise 3 0} {opamp_power 1 0} {opamp_offset 1 0}}
 
 test opampbench-ota-bias-shared {the check finds two otas on one bias input, and an ota whose bias input no source drives} -body {opampbench::local {
     set two "Iib vdd ibias 'ib'\nxa a b c d e f g ibias vdd 0 ota\nxb a b c d e f g ibias vdd 0 ota\n"
@@ -297,7 +297,7 @@ test opampbench-ota-bias-shared {the check finds two otas on one bias input, and
 
 # The cmfb bench's probe against the loop opened at the control port with
 # its DC point held (architecture, section 5; design review R3), at tt 27 C:
-# benches/cmfb.spice with its probe source Vzc replaced by a break, a
+# benches/opamp_cmfb.spice with its probe source Vzc replaced by a break, a
 # series L that is a short at DC (so the loop itself holds the operating
 # point) and, from the settled state on, 1e9 H (6.3e12 ohm at 1 kHz, open),
 # with the drive through 1 F (a short from 1 kHz on) into the ota's control
@@ -307,12 +307,12 @@ test opampbench-ota-bias-shared {the check finds two otas on one bias input, and
 # T = -v(cmcf)/v(cmc).  Before the settled state the break is 1 pH and the
 # drive 1 aF, so the clocked transient runs the closed loop.
 proc opampbench::open_deck {} {
-    set deck [readfile benches/cmfb.spice]
+    set deck [readfile benches/opamp_cmfb.spice]
     set brk "Vzc cmc cmcf dc 0 ac 0\n"
     set at "alter @vzc\[acmag\] = 1\n"
     set rst "alterparam ocms = \$ocmv\n"
     foreach t [list $brk $at $rst] {
-        if {[string first $t $deck] < 0} { error "benches/cmfb.spice has no '[string trim $t]'" }
+        if {[string first $t $deck] < 0} { error "benches/opamp_cmfb.spice has no '[string trim $t]'" }
     }
     set deck [string map [list $brk "Lbrk cmc cmcf 'lbrk'\nCinj cmc inj 'cinj'\nVinj inj 0 dc 0 ac 0\nxld ldi ldi ldo ldo cmcf ldr vcm ibl vdd 0 ota\nIibl vdd ibl 'ib'\nVldi ldi 0 'ocms'\nVldo ldo 0 'ocms'\n.param lbrk=1e-12 cinj=1e-18\n" \
                                 $rst "${rst}alterparam lbrk = 1e9\nalterparam cinj = 1\n"] $deck]
@@ -322,7 +322,7 @@ proc opampbench::open_deck {} {
 }
 
 test opampbench-cmfb-open-check {at tt 27 C the cmfb bench's probe reads the common-mode loop gain at 1 kHz within 2 dB and the phase margin within 10 deg of the loop opened at the control port with its DC point held} -body {opampbench::local {
-    lassign [opampbench::bench cmfb] rc1 text1
+    lassign [opampbench::bench opamp_cmfb] rc1 text1
     lassign [opampbench::rundeck cmfb_open [opampbench::open_deck]] rc2 text2
     set p [opampbench::figures $text1]
     set o [opampbench::figures $text2]

@@ -363,6 +363,6 @@ test opamplim-md {opamp_markdown writes the section with one line a row, each li
     set md [split [opamplim::call opamp_markdown $rows] \n]
     set lines [lsearch -all -inline -regexp $md {^\| [a-z0-9_]+ \| [a-z_]+\.}]
     list [expr {[lsearch -exact $md "## Op-amp rows"] >= 0}] [llength $lines] \
-        [expr {[lsearch -glob $lines "| ugf | ac.ugf_mhz | >= [opamplim::fig limit_opamp_ugf_mhz] MHz | *"] >= 0}] \
-        [expr {[lsearch -glob $lines "| offset | offset.vos_mv | +-[opamplim::fig limit_opamp_offset_mv] mV | *"] >= 0}]
+        [expr {[lsearch -glob $lines "| ugf | opamp_ac.ugf_mhz | >= [opamplim::fig limit_opamp_ugf_mhz] MHz | *"] >= 0}] \
+        [expr {[lsearch -glob $lines "| offset | opamp_offset.vos_mv | +-[opamplim::fig limit_opamp_offset_mv] mV | *"] >= 0}]
 }} -result {1 13 1 1}

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {output_cm bench: output common mode after the CMFB has settled, full-scale input.
+T {opamp_power bench: mean supply current and power of the op-amp with its CMFB and bias, full-scale input.
 The op-amp is placed by name in the code block (ota: inp inn outp outn cmc cmref vcm ibias vdd vss; cmfb: outp outn cmc cmref vcm phi1 phi1b phi3 phi3b vdd vss),
 its control net brought out to the bench (design review R3); signoff supplies the cells and the corner .params.} 0 -400 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 -160 0 0 {name=control only_toplevel=true
@@ -97,19 +97,12 @@ if dcm > 0.5m
   echo Error: the CMFB has not settled: the output common mode moved $&dcm V in two periods
   quit 1
 end
-* The output common mode less vcm (mV) at the end of the hold and of the
-* sampling phase of periods 20 and 21 (t = k T + T/2 - gap - 0.2 ns and
-* (k + 1) T - gap - 0.2 ns): four values, each judged.
-meas tran h10 find ocm at=409.3n
-meas tran s10 find ocm at=419.3n
-meas tran h11 find ocm at=429.3n
-meas tran s11 find ocm at=439.3n
-let err_mv = (h10 - 1.65)*1000
-print err_mv
-let err_mv = (s10 - 1.65)*1000
-print err_mv
-let err_mv = (h11 - 1.65)*1000
-print err_mv
-let err_mv = (s11 - 1.65)*1000
-print err_mv
+* Mean supply current and power over periods 20 and 21 (40 ns, whole
+* periods): vdd feeds the op-amp, its bias and the bias input ib; vcm feeds
+* the CMFB's Cs.  The bench's own sources (clocks, Cin's plates) are apart.
+meas tran ivdd avg i(vvdd) from=400n to=440n
+meas tran ivcm avg i(vvcm) from=400n to=440n
+let idd_ua = -ivdd/1u
+let total_mw = (-ivdd*3.3 - ivcm*1.65)/1m
+print idd_ua total_mw
 .endc"}

@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {cmfb bench: common-mode loop gain, unity-gain frequency and phase margin, probe at the control port.
+T {opamp_noise bench: the op-amp's input-referred noise in the sampling and hold phases, the control net held.
 The op-amp is placed by name in the code block (ota: inp inn outp outn cmc cmref vcm ibias vdd vss; cmfb: outp outn cmc cmref vcm phi1 phi1b phi3 phi3b vdd vss),
 its control net brought out to the bench (design review R3); signoff supplies the cells and the corner .params.} 0 -400 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 -160 0 0 {name=control only_toplevel=true
@@ -74,6 +74,72 @@ Vmxc cmc cmci 0
 * fresh operating point can land in (ss 125 C did for the ac bench's second
 * sweep); .nodeset steers Newton away from it and holds no node.
 .nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
+* ---- the ota alone for .noise (the plan, section Noise, part 2; design
+* review R9: no switch inside, each on-switch of the network a noiseless
+* resistor at its Ron limit of doc/sizing.md, the control net held by its
+* own servo at the settled common mode) ----
+* hold phase: Cfb from the output through S3a (376 ohm), Cin to vcm through
+* S3b (376 ohm), 30 fF on each top plate, cload and 30 fF on each output,
+* the cmfb's Cc (100 fF) from each output to the held control net
+xoh tha thb ohp ohn cmch cmrh vcm ibh vdd 0 ota
+* its own bias input: an ota's ibias is its bias diode, so otas on one
+* source would share its 10 uA (each a third)
+Iibh vdd ibh 'ib'
+XCfha tha fha sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
+XCfhb thb fhb sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
+R3ha fha ohn 376 noisy=0
+R3hb fhb ohp 376 noisy=0
+XCiha tha iha sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
+XCihb thb ihb sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
+R3bha iha vcm 376 noisy=0
+R3bhb ihb vcm 376 noisy=0
+Ctha tha 0 'ctw'
+Cthb thb 0 'ctw'
+Clhp ohp 0 'cload+cw'
+Clhn ohn 0 'cload+cw'
+Cchp ohp cmch 100f
+Cchn ohn cmch 100f
+Rdha tha ohn 1e10 noisy=0
+Rdhb thb ohp 1e10 noisy=0
+Bocmh ocmhx 0 V='(v(ohp)+v(ohn))/2'
+Rflh ocmhx ocmhl 1e9 noisy=0
+Cflh ocmhl 0 1
+Bsrvh srvh 0 V='max(0, min(vdd, cmcs + 30*(v(ocmhl) - ocms)))'
+Rsrvh srvh cmch 1e10 noisy=0
+* sampling phase: unity gain, each output to its top plate through S1
+* (374 ohm); the top plate carries Cin and Cfb, their bottom plates at the
+* input (AC ground) through S2 (749 ohm each), and 30 fF
+xos tsa tsb osp osn cmcs2 cmrs vcm ibs vdd 0 ota
+* its own bias input: an ota's ibias is its bias diode, so otas on one
+* source would share its 10 uA (each a third)
+Iibs vdd ibs 'ib'
+R1sa osn tsa 374 noisy=0
+R1sb osp tsb 374 noisy=0
+XCsa1 tsa bsa1 sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
+XCsa2 tsa bsa2 sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
+XCsb1 tsb bsb1 sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
+XCsb2 tsb bsb2 sky130_fd_pr__cap_mim_m3_1 W=8.14 L=8.14 MF=1 m=4
+R2sa1 bsa1 vcm 749 noisy=0
+R2sa2 bsa2 vcm 749 noisy=0
+R2sb1 bsb1 vcm 749 noisy=0
+R2sb2 bsb2 vcm 749 noisy=0
+Ctsa tsa 0 'ctw'
+Ctsb tsb 0 'ctw'
+Clsp osp 0 'cload+cw'
+Clsn osn 0 'cload+cw'
+Ccsp osp cmcs2 100f
+Ccsn osn cmcs2 100f
+Bocms ocmsx 0 V='(v(osp)+v(osn))/2'
+Rfls ocmsx ocmsl 1e9 noisy=0
+Cfls ocmsl 0 1
+Bsrvs srvs 0 V='max(0, min(vdd, cmcs + 30*(v(ocmsl) - ocms)))'
+Rsrvs srvs cmcs2 1e10 noisy=0
+* Newton's start for the two noise circuits, as for the clocked one above.
+.nodeset v(ohp)='ocms' v(ohn)='ocms' v(tha)='ocms' v(thb)='ocms' v(cmch)='cmcs'
+.nodeset v(osp)='ocms' v(osn)='ocms' v(tsa)='ocms' v(tsb)='ocms' v(cmcs2)='cmcs'
+* the input source .noise names (its gain is not used)
+Vnoi noi 0 dc 0 ac 1
+Rnoi noi 0 1k noisy=0
 .control
 set num_threads=1
 * 1. A clocked transient of 10 periods at 50 MS/s from the servo's operating
@@ -104,37 +170,32 @@ reset
 * figure (the second solution lies volts off; the first cut's own state at
 * ff 125 C lay 12 mV off).
 op
-let docm = abs((v(outp)+v(outn))/2 - $ocmv)
+let docm = abs((v(ohp)+v(ohn))/2 - $ocmv)
 if docm > 50m
-  echo Error: the operating point is not the settled state: the common mode of outp and outn is $&docm V off the servo target
+  echo Error: the operating point is not the settled state: the common mode of ohp and ohn is $&docm V off the servo target
   quit 1
 end
-* 3. The common-mode loop gain with a probe at the control port (design
-* review R3): Middlebrook's two injections between the cmfb's output (y,
-* cmcf) and the ota's control input (x, cmc), phi3 held (Cs on vcm and
-* cmref: the outputs see Cc only, as in the hold phase).
-alter @vzc[acmag] = 1
-ac dec 40 1k 10g
-let tv = -v(cmcf)/v(cmc)
-alter @vzc[acmag] = 0
-alter @izc[acmag] = 1
-* the same check for the second sweep's own operating point
-op
-let docm = abs((v(outp)+v(outn))/2 - $ocmv)
+let docm = abs((v(osp)+v(osn))/2 - $ocmv)
 if docm > 50m
-  echo Error: the operating point is not the settled state: the common mode of outp and outn is $&docm V off the servo target
+  echo Error: the operating point is not the settled state: the common mode of osp and osn is $&docm V off the servo target
   quit 1
 end
-ac dec 40 1k 10g
-let ti = i(vzc)/i(vmxc)
-let tvv = ac1.tv
-let t = (tvv*ti - 1)/(tvv + ti + 2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let gain_db = tdb[0]
-meas ac ugf when tdb=0
-meas ac phu find tph when tdb=0
-let ugf_mhz = ugf/1e6
-let pm_deg = 180 + phu
-print gain_db ugf_mhz pm_deg
+* 3. The op-amp's noise, differential, integrated from 1 MHz to 10 GHz (the
+* SHA's offset cancellation, Eq. 11 and 12, stores the op-amp's input in the
+* sampling phase and subtracts it in the hold, T/2 later: noise far below
+* fs/(2 pi) = 8 MHz cancels; from 1 MHz the flicker noise is counted in full):
+* sampling phase, on the top plates (what Cs holds when S1 opens, referred
+* to the input as is: Cp/Cs is left out, about 10 %); hold phase, at the
+* outputs over the hold gain 2; their rss.  The other circuit of the deck
+* (the clocked op-amp that gave the settled state) is not connected to
+* either output.
+noise v(tsa,tsb) vnoi dec 20 1meg 10g
+let samp_uv = onoise_total/1u
+print samp_uv
+set sampv = $&samp_uv
+noise v(ohp,ohn) vnoi dec 20 1meg 10g
+let hold_uv = onoise_total/2/1u
+print hold_uv
+let total_uv = sqrt($sampv^2 + hold_uv^2)
+print total_uv
 .endc"}

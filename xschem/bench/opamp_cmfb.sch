@@ -5,7 +5,7 @@ K {}
 V {}
 S {}
 E {}
-T {power bench: mean supply current and power of the op-amp with its CMFB and bias, full-scale input.
+T {opamp_cmfb bench: common-mode loop gain, unity-gain frequency and phase margin, probe at the control port.
 The op-amp is placed by name in the code block (ota: inp inn outp outn cmc cmref vcm ibias vdd vss; cmfb: outp outn cmc cmref vcm phi1 phi1b phi3 phi3b vdd vss),
 its control net brought out to the bench (design review R3); signoff supplies the cells and the corner .params.} 0 -400 0 0 0.25 0.25 {}
 C {devices/code_shown.sym} 0 -160 0 0 {name=control only_toplevel=true
@@ -38,14 +38,9 @@ Cta ya 0 'ctw'
 Ctb yb 0 'ctw'
 Clp outp 0 'cload+cw'
 Cln outn 0 'cload+cw'
-* Cin's bottom plates: in each hold phase from the second period on, vcm
-* -+ 1 V, the sign alternating from period to period (sq: +-1 at fs/2);
-* vcm in the sampling phase and through the first period (the operating
-* point is taken with them at vcm): each output swings 1 V from vcm, full
-* scale, as the SHA's do.
-Vsq sq 0 pulse(1 -1 '1/fs-edge' 'edge' 'edge' '1/fs-edge' '2/fs')
-Bba bota 0 V='vcm - v(sq)*v(phi3)/vdd*u(time - 0.9/fs)'
-Bbb botb 0 V='vcm + v(sq)*v(phi3)/vdd*u(time - 0.9/fs)'
+* Cin's bottom plates at vcm (hold)
+Vba bota 0 'vcm'
+Vbb botb 0 'vcm'
 * Bench-only DC paths, open at the frequencies and times measured (10 Gohm:
 * 70 x the top plate's 1.4e8 ohm at 1 kHz): the outputs to the top plates (the DC
 * state the sampling phase leaves, unity gain), and the control net to a
@@ -81,28 +76,65 @@ Vmxc cmc cmci 0
 .nodeset v(outp)='ocms' v(outn)='ocms' v(xa)='ocms' v(xb)='ocms' v(cmc)='cmcs'
 .control
 set num_threads=1
-* One clocked transient of 22 periods at 50 MS/s from the servo's operating
-* point, the input alternating full scale; the CMFB is settled when the
-* output common mode at the end of the hold of period 21 lies within 0.5 mV
-* of that of period 19, two periods (one input cycle) before (design review
-* R3); else an error and no figure.  (22 periods, not 12: the gain-boosted
-* ota's common mode still moved 0.61 mV in two periods at period 11 at
-* ff 125 C.)
-tran 20p 440n
+* 1. A clocked transient of 10 periods at 50 MS/s from the servo's operating
+* point; the CMFB's settled state read at the end of the last hold phase
+* (9.5 T - gap - 0.2 ns), and against the same instant one period before:
+* a CMFB that has not settled to 0.5 mV stops the bench with an error and
+* no figure (design review R3).
+tran 20p 200n
 let ocm = (v(outp)+v(outn))/2
-meas tran cm19 find ocm at=389.3n
-meas tran cm21 find ocm at=429.3n
-let dcm = abs(cm21 - cm19)
+meas tran cmc_s find v(cmc) at=189.3n
+meas tran ocm_s find ocm at=189.3n
+meas tran ocm_p find ocm at=169.3n
+let dcm = abs(ocm_s - ocm_p)
 if dcm > 0.5m
-  echo Error: the CMFB has not settled: the output common mode moved $&dcm V in two periods
+  echo Error: the CMFB has not settled: the output common mode moved $&dcm V in the last period
   quit 1
 end
-* Mean supply current and power over periods 20 and 21 (40 ns, whole
-* periods): vdd feeds the op-amp, its bias and the bias input ib; vcm feeds
-* the CMFB's Cs.  The bench's own sources (clocks, Cin's plates) are apart.
-meas tran ivdd avg i(vvdd) from=400n to=440n
-meas tran ivcm avg i(vvcm) from=400n to=440n
-let idd_ua = -ivdd/1u
-let total_mw = (-ivdd*3.3 - ivcm*1.65)/1m
-print idd_ua total_mw
+* 2. The control net held there: the servo's targets set to the settled
+* values; phi3 high (the phase at t = 0: Cs on vcm and cmref).
+set cmcv = $&cmc_s
+set ocmv = $&ocm_s
+alterparam cmcs = $cmcv
+alterparam ocms = $ocmv
+reset
+* The small-signal analysis must run at the settled state, not at the
+* second DC solution: an operating point whose output common mode is more
+* than 50 mV off the servo's target stops the bench with an error and no
+* figure (the second solution lies volts off; the first cut's own state at
+* ff 125 C lay 12 mV off).
+op
+let docm = abs((v(outp)+v(outn))/2 - $ocmv)
+if docm > 50m
+  echo Error: the operating point is not the settled state: the common mode of outp and outn is $&docm V off the servo target
+  quit 1
+end
+* 3. The common-mode loop gain with a probe at the control port (design
+* review R3): Middlebrook's two injections between the cmfb's output (y,
+* cmcf) and the ota's control input (x, cmc), phi3 held (Cs on vcm and
+* cmref: the outputs see Cc only, as in the hold phase).
+alter @vzc[acmag] = 1
+ac dec 40 1k 10g
+let tv = -v(cmcf)/v(cmc)
+alter @vzc[acmag] = 0
+alter @izc[acmag] = 1
+* the same check for the second sweep's own operating point
+op
+let docm = abs((v(outp)+v(outn))/2 - $ocmv)
+if docm > 50m
+  echo Error: the operating point is not the settled state: the common mode of outp and outn is $&docm V off the servo target
+  quit 1
+end
+ac dec 40 1k 10g
+let ti = i(vzc)/i(vmxc)
+let tvv = ac1.tv
+let t = (tvv*ti - 1)/(tvv + ti + 2)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+let gain_db = tdb[0]
+meas ac ugf when tdb=0
+meas ac phu find tph when tdb=0
+let ugf_mhz = ugf/1e6
+let pm_deg = 180 + phu
+print gain_db ugf_mhz pm_deg
 .endc"}

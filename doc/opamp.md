@@ -11,23 +11,28 @@ common mode fails in full-scale operation, so it is not drawn. Figures:
 `signoff run signoff/opamp.toml` on the schematic netlists of commit
 39b7895 (no layout yet: every row is open in signoff/pending). Limits and
 hand predictions: `tclsh analysis/sizing.tcl`, doc/sizing.md, section
-"Op-amp rows" (the hand's design has gain boosting).
+"Op-amp rows" (the hand's design has gain boosting). The benches were then
+named ac, swing, slew, cmfb, output_cm, ota_noise, power and offset; since
+the files were named for their block (design review F8) they are opamp_ac,
+opamp_swing, opamp_slew, opamp_cmfb, opamp_output_cm, opamp_noise,
+opamp_power and opamp_offset, the same decks, and the figures below carry
+the new names.
 
 | row | figure | limit | hand prediction | schematic, worst | where | range over the 9 corner-temperatures |
 |---|---|---|---|---|---|---|
-| opamp_a0 | ac.a0_db | >= 67.8 dB | 76.6 dB | 59.0 dB | ff 125 C | 59.0 to 63.9 |
-| opamp_ugf | ac.ugf_mhz | >= 270.9 MHz | 152.0 MHz | 126.2 MHz | ss 125 C | 126.2 to 180.3 |
-| opamp_pm | ac.pm_deg | >= 65 deg | 83.9 deg | 71.5 deg (met) | ff 125 C | 71.5 to 73.5 |
-| opamp_a_hi, opamp_a_lo | swing.a_hi_db, a_lo_db | >= 67.8 dB | 68.4 dB (boosted; 38.8 dB without) | 48.3 dB | ss 125 C | 48.3 to 58.4 |
-| opamp_sr | slew.sr_v_us | >= 283.6 V/us | 210.9 V/us | 174.5 V/us | ss -40 C | 174.5 to 265.4 (36 values) |
-| opamp_t01 | slew.t01_ns | <= 8.0 ns | 9.95 ns | 27.6 ns | ss 125 C | 22.1 to 27.6 (36 values) |
-| cmfb_gain | cmfb.gain_db | >= 58.2 dB | - | 39.7 dB | ss -40 C | 39.7 to 51.2 |
-| cmfb_ugf | cmfb.ugf_mhz | >= 38.2 MHz | - | 63.4 MHz (met) | ss 125 C | 63.4 to 77.6 |
-| cmfb_pm | cmfb.pm_deg | >= 65.6 deg | - | 81.9 deg (met) | ff -40 C | 81.9 to 82.2 |
-| opamp_output_cm | output_cm.err_mv | +-20 mV | - | -17.2 mV (met) | tt 125 C | -17.2 to +13.8 (36 values, 34 distinct) |
-| opamp_noise | ota_noise.total_uv | <= 137.7 uV | 135.0 uV | 235.4 uV | ff 125 C | 176.5 to 235.4 |
-| opamp_power | power.total_mw | <= 1.587 mW | 1.584 mW | 1.920 mW | ss 125 C | 1.79 to 1.92 |
-| opamp_offset | offset.vos_mv | +-18.65 mV | sigma 4.665 mV | +11.7 mV (met) | tt 27 C, sample 30 | -10.1 to +11.7 (40 samples) |
+| opamp_a0 | opamp_ac.a0_db | >= 67.8 dB | 76.6 dB | 59.0 dB | ff 125 C | 59.0 to 63.9 |
+| opamp_ugf | opamp_ac.ugf_mhz | >= 270.9 MHz | 152.0 MHz | 126.2 MHz | ss 125 C | 126.2 to 180.3 |
+| opamp_pm | opamp_ac.pm_deg | >= 65 deg | 83.9 deg | 71.5 deg (met) | ff 125 C | 71.5 to 73.5 |
+| opamp_a_hi, opamp_a_lo | opamp_swing.a_hi_db, a_lo_db | >= 67.8 dB | 68.4 dB (boosted; 38.8 dB without) | 48.3 dB | ss 125 C | 48.3 to 58.4 |
+| opamp_sr | opamp_slew.sr_v_us | >= 283.6 V/us | 210.9 V/us | 174.5 V/us | ss -40 C | 174.5 to 265.4 (36 values) |
+| opamp_t01 | opamp_slew.t01_ns | <= 8.0 ns | 9.95 ns | 27.6 ns | ss 125 C | 22.1 to 27.6 (36 values) |
+| cmfb_gain | opamp_cmfb.gain_db | >= 58.2 dB | - | 39.7 dB | ss -40 C | 39.7 to 51.2 |
+| cmfb_ugf | opamp_cmfb.ugf_mhz | >= 38.2 MHz | - | 63.4 MHz (met) | ss 125 C | 63.4 to 77.6 |
+| cmfb_pm | opamp_cmfb.pm_deg | >= 65.6 deg | - | 81.9 deg (met) | ff -40 C | 81.9 to 82.2 |
+| opamp_output_cm | opamp_output_cm.err_mv | +-20 mV | - | -17.2 mV (met) | tt 125 C | -17.2 to +13.8 (36 values, 34 distinct) |
+| opamp_noise | opamp_noise.total_uv | <= 137.7 uV | 135.0 uV | 235.4 uV | ff 125 C | 176.5 to 235.4 |
+| opamp_power | opamp_power.total_mw | <= 1.587 mW | 1.584 mW | 1.920 mW | ss 125 C | 1.79 to 1.92 |
+| opamp_offset | opamp_offset.vos_mv | +-18.65 mV | sigma 4.665 mV | +11.7 mV (met) | tt 27 C, sample 30 | -10.1 to +11.7 (40 samples) |
 
 Against the first cut (commit 4740771, the same benches but for the noise
 bench's bias, below): output_cm from -33.4 to +59.2 mV to -17.2 to +13.8 mV;

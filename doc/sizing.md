@@ -98,19 +98,19 @@ The limits of signoff/opamp.toml's rows (analysis/opamp.tcl), set from the hand 
 
 | row | figure | limit | hand prediction | hand meets | reason |
 |---|---|---|---|---|---|
-| a0 | ac.a0_db | >= 67.8 dB | 76.6 | yes | min, both outputs at vcm: limit_opamp_a_edge_db, the gain at vcm being the swing's highest |
-| ugf | ac.ugf_mhz | >= 270.9 MHz | 152.0 | **no** | min, A beta in hold: (1 + tan(90 - 65))/(2 pi tau_need), the PM row at its limit |
-| pm | ac.pm_deg | >= 65 deg | 83.9 | yes | min, at beta |
-| a_edge | swing.a_lo_db, swing.a_hi_db | >= 67.8 dB | 68.4 72.1 | yes | min: 1/(A beta) <= 0.09 % at each swing edge, ss 125 C |
-| sr | slew.sr_v_us | >= 283.6 V/us | 210.9 | **no** | min, each output rising and falling, 1 V step a side: s x the hand's slew rate, slewing keeping its share of the hold |
-| t01 | slew.t01_ns | <= 8.00 ns | 9.95 | **no** | max: 1 V step per side to 0.1 %, ss 125 C |
-| cmfb_gain | cmfb.gain_db | >= 58.2 dB | - | - | min, at 1 kHz: dI r/(1 + T) <= 10.0 mV, T >= dI r/share - 1 |
-| cmfb_ugf | cmfb.ugf_mhz | >= 38.2 MHz | - | - | min: ln(kick/10.0 mV)/(2 pi t_hold), the kick inside its share of the CM row by the end of hold |
-| cmfb_pm | cmfb.pm_deg | >= 65.6 deg | - | - | min: the CM loop's second pole at 2 x its gain-bandwidth, so the CM step decays at least at 2 pi ugf_cm |
-| output_cm | output_cm.err_mv | +-20.0 mV | - | - | +-, output CM less vcm after the CMFB settled: the plan's derived row |
-| noise | ota_noise.total_uv | <= 137.7 uV | 135.0 | yes | max, rss of both phases, input-referred: sqrt(((1 - 0.1) x 200 uV)^2 - kT/Cs^2 - switches^2), the least of ss and ff 125 C: ff |
-| power | power.total_mw | <= 1.587 mW | 1.584 | yes | max: 3 mW x (1 - 0.05) less switches with drivers, level shifters, clock cells |
-| offset | offset.vos_mv | +-18.65 mV | sigma 4.665 | yes (worst of 40 at 2.5 sigma) | +-, every one of 40 samples at tt 27 C: the smaller of 4.0 sigma (18.66 mV) and the allowance (20.0 mV): kit |
+| a0 | opamp_ac.a0_db | >= 67.8 dB | 76.6 | yes | min, both outputs at vcm: limit_opamp_a_edge_db, the gain at vcm being the swing's highest |
+| ugf | opamp_ac.ugf_mhz | >= 270.9 MHz | 152.0 | **no** | min, A beta in hold: (1 + tan(90 - 65))/(2 pi tau_need), the PM row at its limit |
+| pm | opamp_ac.pm_deg | >= 65 deg | 83.9 | yes | min, at beta |
+| a_edge | opamp_swing.a_lo_db, opamp_swing.a_hi_db | >= 67.8 dB | 68.4 72.1 | yes | min: 1/(A beta) <= 0.09 % at each swing edge, ss 125 C |
+| sr | opamp_slew.sr_v_us | >= 283.6 V/us | 210.9 | **no** | min, each output rising and falling, 1 V step a side: s x the hand's slew rate, slewing keeping its share of the hold |
+| t01 | opamp_slew.t01_ns | <= 8.00 ns | 9.95 | **no** | max: 1 V step per side to 0.1 %, ss 125 C |
+| cmfb_gain | opamp_cmfb.gain_db | >= 58.2 dB | - | - | min, at 1 kHz: dI r/(1 + T) <= 10.0 mV, T >= dI r/share - 1 |
+| cmfb_ugf | opamp_cmfb.ugf_mhz | >= 38.2 MHz | - | - | min: ln(kick/10.0 mV)/(2 pi t_hold), the kick inside its share of the CM row by the end of hold |
+| cmfb_pm | opamp_cmfb.pm_deg | >= 65.6 deg | - | - | min: the CM loop's second pole at 2 x its gain-bandwidth, so the CM step decays at least at 2 pi ugf_cm |
+| output_cm | opamp_output_cm.err_mv | +-20.0 mV | - | - | +-, output CM less vcm after the CMFB settled: the plan's derived row |
+| noise | opamp_noise.total_uv | <= 137.7 uV | 135.0 | yes | max, rss of both phases, input-referred: sqrt(((1 - 0.1) x 200 uV)^2 - kT/Cs^2 - switches^2), the least of ss and ff 125 C: ff |
+| power | opamp_power.total_mw | <= 1.587 mW | 1.584 | yes | max: 3 mW x (1 - 0.05) less switches with drivers, level shifters, clock cells |
+| offset | opamp_offset.vos_mv | +-18.65 mV | sigma 4.665 | yes (worst of 40 at 2.5 sigma) | +-, every one of 40 samples at tt 27 C: the smaller of 4.0 sigma (18.66 mV) and the allowance (20.0 mV): kit |
 
 The static CM error the control path leaves (the recycling mirror's ratio error at its row's limit, 6.57 uA a side, over the p sources' gm_p, 0.60 mS) is 10.95 mV against its share of the CM row, 10.0 mV: it **does not close** by hand. The CM kick at the start of hold: 68.17 mV.
 
