@@ -114,8 +114,10 @@ namespace eval capbench {
         set deck [readfile benches/caparray.spice]
         if {![file readable netlist/caparray.spice]} { error "no netlist/caparray.spice (make netlist)" }
         # The deck's own copy of the cell (xschem's) goes; the committed
-        # schematic netlist comes in its place.
-        set n [regsub {(?n)^\.subckt caparray [^\n]*\n(?:[^\n]*\n)*?\.ends\n} $deck {} deck]
+        # schematic netlist comes in its place.  Every quantifier lazy: Tcl
+        # takes a whole expression's greed from its first quantifier, so a
+        # greedy first one would take everything to the deck's last .ends.
+        set n [regsub {(?n)^\.subckt caparray [^\n]*?\n(?:[^\n]*?\n)*?\.ends\n} $deck {} deck]
         if {$n != 1} { error "benches/caparray.spice: expected one .subckt caparray, found $n" }
         set root $::nutcap_root
         file mkdir build/tests/caparray
