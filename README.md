@@ -102,11 +102,12 @@ the CMFB's reference `cmref` from a 1/8 replica of the half circuit, its inputs 
 `cmfb` (the switched-capacitor CMFB: Cc two `mimcap_100f`, Cs two `mimcap_50f`, eight
 `tgate_min`, on phi1 and phi3) and `opamp` (the two joined), schematic netlists only, no
 layout yet. Eight benches at the 9 corner-temperatures in the SHA's hold
-configuration: ac (DC gain, the loop's crossover and phase margin, by
-Middlebrook's two injections), swing (DC gain with the outputs at 0.65 V and
-2.65 V), slew (slew rate and time to 0.1 % of a 1 V step per side),
-cmfb (the common-mode loop with a probe at the control port), output_cm,
-ota_noise, power and offset (40 samples). The SC CMFB has no DC operating
+configuration, each file named for its block: opamp_ac (DC gain, the
+loop's crossover and phase margin, by Middlebrook's two injections),
+opamp_swing (DC gain with the outputs at 0.65 V and 2.65 V), opamp_slew
+(slew rate and time to 0.1 % of a 1 V step per side), opamp_cmfb (the
+common-mode loop with a probe at the control port), opamp_output_cm,
+opamp_noise, opamp_power and opamp_offset (40 samples). The SC CMFB has no DC operating
 point: each bench starts from an operating point held by a bench-only servo
 on `cmc`, runs a clocked transient and stops with an error, printing no
 figure, if the output common mode has not settled; the small-signal benches
@@ -119,8 +120,9 @@ and the hand's predictions are in doc/opamp.md; every miss is listed in
 signoff/pending. `tclsh analysis/opamp_attempts.tcl ATTEMPT` runs the
 benches again on the attempts at the unmet rows (analysis/attempts/opamp/:
 gain boosting, slew and speed levers, noise levers, a replica cmref);
-doc/attempts/opamp.md sets them beside the limits and says which rows are
-out of reach and why.
+doc/attempts/opamp.md sets them beside the limits and says, row by row,
+what was tried and what is left; no op-amp row is out of reach (design
+review F6: the first reading took the switch set at the hand's 1.19 mW).
 
 ## Step 1: the hand analysis
 
@@ -128,8 +130,9 @@ out of reach and why.
 device table (a recycling folded cascode with gain boosting, Cin = Cfb =
 0.55 pF, 400 uA in the op-amp), each row of the locked table with its
 predicted figure. By this first cut the noise, power, area, mismatch and
-pedestal rows close and the settling and gain rows do not: the switches and
-their drivers take 1.2 mW of the 3 mW, and what is left for the op-amp settles
+pedestal rows close and the settling and gain rows do not: by hand the switches and
+their drivers take 1.2 mW of the 3 mW (a transistor-level study measured 0.47 to
+0.66 mW with the dummies dropped where architecture section 14 drops them), and what is left for the op-amp settles
 to 0.05 % in 10.75 ns against an 8 ns hold (`doc/attempts/sha_settling_1.md`,
 attempt 1 of 3). The op-amp's benches replace these predictions.
 

@@ -11,7 +11,9 @@ attempts' netlists are in analysis/attempts/opamp/, each saying in its
 first line what it changes; the attempts on the first cut run with its
 cmfb (Cs 100 fF). drawn is netlist/ota.spice and netlist/cmfb.spice: cm_rep
 drawn; its figures here differ from signoff's (doc/opamp.md) by the MIM's
-corner and the test kit.
+corner and the test kit. The benches were then named ac, swing, slew,
+cmfb, output_cm, ota_noise and power; they are the same decks as
+benches/opamp_*.spice now (named for their block, design review F8).
 
 | attempt | what it tries |
 |---|---|
@@ -69,8 +71,16 @@ without it their transients start at 125 C on the second DC solution.
   referred to the booster's own operating point, a booster that slews
   faster (more current), and an answer for the a half's current when its
   mirror turns off (as speed_a1 does) are the repairs left.
-- opamp_ugf: best 145.2 MHz (speed_b2) against 270.9 MHz. **Out of reach
-  at the power row.** The limit needs Gm = 2 pi 270.9 MHz x 0.948 pF /
+- opamp_ugf: best 145.2 MHz (speed_b2) against 270.9 MHz. **Unmet, not
+  out of reach** (design review F6). This entry first read "out of reach
+  at the power row"; that power row was the 481 uA left by the hand's
+  1.19 mW for the switches, level shifters and drivers, which the study
+  behind architecture section 14 measured at 0.47 to 0.66 mW once the
+  dummies go where that section drops them, leaving the op-amp about
+  2.2 mW (about 667 uA from 3.3 V), where the same sum below gives
+  10.5 S/A x (667 - 60) uA / 2 = 3.19 mS, 0.90 of the need, before any
+  gain in gm/Id or any change of architecture; the re-planned op-amp's
+  attempts are not recorded yet. The limit needs Gm = 2 pi 270.9 MHz x 0.948 pF /
   0.453 = 3.56 mS (doc/sizing.md's beta and CL,eff). The recycling folded
   cascode's static current is 2 I_T for K = 3 (I_T + 2 x I_T/2) and
   (1 + (K - 1)/2) I_T in general, its Gm (1 + K) gm of a half at I_T/4, so
@@ -80,17 +90,29 @@ without it their transients start at 125 C on the second DC solution.
   dummies off the signal nodes, speed_a1's slew booster) move it from 130.8
   to 145.2 MHz.
 - opamp_sr: best 187.3 V/us (speed_a1, the rising and falling rates made
-  near equal) against 283.6 V/us. **Out of reach at the power row**: a
-  class-A output slews at I_p / CL,eff; 283.6 V/us on 0.948 pF needs
-  I_p = 269 uA a side, 538 uA of p sources alone against the row's 481 uA
-  for the whole op-amp. Three attempts (speed_a1, speed_b2, speed_b3).
-- opamp_t01: best 20.2 ns at ss 125 C (speed_b3) against 8.0 ns. **Out of
-  reach**: it needs the slew rate and the crossover above (the hand's
-  10.75 ns to 0.05 % already assumes 210.9 V/us and 152 MHz). Three attempts
-  (speed_a1, speed_b2, speed_b3).
+  near equal) against 283.6 V/us. **Unmet, not out of reach** (design
+  review F6; first read "out of reach at the power row"): a class-A
+  output slews at I_p / CL,eff; 283.6 V/us on 0.948 pF needs I_p = 269 uA
+  a side, 538 uA of p sources alone against the 481 uA that the hand's
+  switch share left for the whole op-amp, but against about 667 uA at the
+  measured share, and a slewing current drawn through paths idle at rest
+  (architecture, section 14, decision 2) needs no standing current at all.
+  Three attempts on the first cut (speed_a1, speed_b2, speed_b3).
+- opamp_t01: best 20.2 ns at ss 125 C (speed_b3) against 8.0 ns. **Unmet,
+  not out of reach** (design review F6; first read "out of reach" with the
+  slew rate and crossover above, whose ground was the hand's switch
+  share). Each output's t01 is its common mode's recovery, not the
+  differential's settling: doc/opamp.md, "The slew bench's anatomy at
+  ss 125 C". Three attempts on the first cut (speed_a1, speed_b2,
+  speed_b3).
 - opamp_noise: best 173.0 uV (noise_g4, whose phase margin falls to
-  61.7 deg) against 137.7 uV. **Out of reach at K = 3 with the folding
-  node's headroom.** The b halves' and the mirror reference's noise reach
+  61.7 deg) against 137.7 uV. **Unmet, not out of reach** (design review
+  F6): it first read "out of reach at K = 3 with the folding node's
+  headroom", which holds for the recycling folded cascode at K = 3 only;
+  a plain folded cascode read 190 uV in the study behind architecture
+  section 14, and the noise designed in there (input devices at high
+  gm/Id, folding and p sources at low gm/Id on long L) at the measured
+  2.2 mW share is untried. The b halves' and the mirror reference's noise reach
   the output multiplied by K, their power by K^2 = 9, where the signal gains
   K. Split by device at ff 125 C (ngspice's per-device noise summary on the
   noise bench while designing, not a bench): in noise_g4 everything but the
