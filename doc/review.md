@@ -1,7 +1,8 @@
 # Review table
 
-One row for each finding of the plan's design review (R1 to R13) and of the
-review of the first cells (F1 to F5), naming what shows it in the project, or
+One row for each finding of the plan's design review (R1 to R13), of the
+review of the first cells (F1 to F5) and of the review of the op-amp's
+first cut and of plan section 14 (F6 to F8, R14 to R18), naming what shows it in the project, or
 what will and in which step, and its state now.
 The cases of the second review of the plan are in doc/design_review.rst.
 
@@ -31,3 +32,44 @@ The cases of the second review of the plan are in doc/design_review.rst.
 | F4 | the pedestal fixture cannot see the terms it exists for | tests/cases/pedestal.spice (swapped edges, equal and unequal capacitors), tests/cases/pedestal_normal.spice (normal edge order, both plates floating; injection onto the bottom and onto the top plates), acquisition_unequal.spice, longhold_unequal.spice | tests/cases.test cases-3.4 to 3.13 (the output form divided by the measured G against minus the charge figure; divided by 2 it reads -123.5 mV in cases-3.6; without the Cp term -1.75 mV for a true 0 in cases-3.10), cases-1.4 to 1.6, cases-2.4 to 2.6 | fixtures in place; the transfer bench itself is not built (SHA step) |
 | F5 | the primitives are only 0.87 to 0.94 of the generators' area | none forced (compactness is a goal) | doc/area.md (`make area`: analysis/area_generators.tcl draws each device of every cell with the kit's generator, default options, checks each in Magic's full DRC) and tests/area.test (its arithmetic and its Nutcap areas against signoff's figures) | with m drawn as the generators' fingers: tgate_s2 0.894, mirrors 0.63 to 0.80, diffpair 0.78 (4 fingers of 11.335 um a side, since the op-amp step), diffpair_n 1.11 (its end dummies and the equal routing of a 4-finger pair); caparray 1.34 (its 20 dummy units and routing), larger than its loose units |
 
+
+## Review of the op-amp's first cut, and of plan section 14
+
+| F/R | finding | where | shown by | state |
+|---|---|---|---|---|
+| F6 | four op-amp rows listed out of reach on an estimate and a misread bench | signoff/pending rows opamp_ugf, opamp_sr, opamp_t01, opamp_noise; doc/attempts/opamp.md | the rows' reasons now say unmet, not out of reach, with the commits of their runs (signoff at 39b7895, the attempts at 76cbd0e); no test reads a pending reason | reasons corrected; the slew bench's anatomy on the drawn op-amp (differential against per-output settling) is not yet in doc/opamp.md: no run of it is recorded |
+| F7 | the hand model miscounts the switches and the hold load | analysis/sha.tcl (switches, power, CL,eff) | none yet: the switch-set fixture that is to hold the hand to a transistor run (architecture, section 14, decision 1) is not built | open: pending nutcap:analysis:sizing names the three figures (gate charge, drivers, S3a's capacitance) |
+| F8 | two configurations share one bench name | every bench file named for its block: benches/opamp_*.spice (bench names opamp_*), sha.toml's decks benches/sha_*.spice | tests/configs.test: configs-bench-files (every deck, post script and bench name in one configuration and named for its block), configs-bench-clash (the old clash, found in either order), configs-bench-garbled | fixed (commit 1ced25b) |
+| R14 | S3a's resistance sits inside the hold loop (noise and a pole in beta) | the re-planned op-amp's hold loop, with S3a and S3b at their .op on-resistances | none yet: the op-amp benches take beta from capacitors only | open: no bench includes the hold switches' Ron; the switch-set fixture is not built |
+| R15 | nothing makes the hold outlast the read | the clocks bench's row: phi3 falls at least t12 after the read instant | none yet | open: pending nutcap:cell:clockgen, nutcap:bench:clocks |
+| R16 | a class-AB input stage cannot speed a folded cascode's output | the re-planned op-amp (boost to the p sources and n sinks of both outputs through paths idle at rest) | none yet | open: opamp_sr and opamp_t01 stay unmet in signoff/pending |
+| R17 | a row once met fails CI when missed, which voids a later power priority | the architecture chosen by attempts in study fixtures (analysis/attempts/) before the SHA's rows are held | the SHA's rows are all still open (sha.toml holds no bench yet); the op-amp's attempts in doc/attempts/opamp.md | in force: no SHA row is met, so none is held yet |
+| R18 | the run budget passes the 60 minutes CI is allowed | doc/budget.md, section "Against 60 minutes on 2 cores" | the measured cost of each step of `make test` | restated; the extracted op-amp and the SHA's benches are projections |
+
+## The same review's draw of planted mistakes
+
+A new draw of 21 planted mistakes (a score, never a gate) caught 12. Each
+of the nine that got through now has its planted mistake in
+tests/mutants/, caught or listed in signoff/pending:
+
+| mistake | patch | caught by | a gap? |
+|---|---|---|---|
+| the Vdsat check of analysis/sizing.tcl skipping ss 125 C | sizing_vdsat_no_ss125.patch | see `make mutants` | yes: a corner of the analysis's own checks was untested |
+| the DC-gain check's lower limit with its sign flipped | sizing_gain_check_sign.patch | see `make mutants` | yes |
+| tgate_s2_ron at -40 and 27 C only | rows_tgate_ron_two_temps.patch | see `make mutants` | yes: the tgate rows' corner-temperatures were untested |
+| the diffpair bench printing offset_mv in volts | bench_diffpair_offset_volts.patch | tests/bench_known.test (benchknown-diffpair) | yes: the row would read 1000 x small |
+| the output_cm bench printing err_mv in volts | none yet | none: the op-amp benches' known-answer tests are not written | yes, open |
+| the tgate bench's injection devices with phi and phib swapped | bench_tgate_qinj_phib.patch | tests/bench_known.test (benchknown-tgate) | yes: the row is pending (tgate_s2_qinj), so signoff would not show it |
+| the caparray bench's ratio written as Cfb/Cin | bench_caparray_ratio_inverted.patch | tests/bench_known.test (benchknown-caparray), Cin unequal to Cfb in the fixture | yes: limits symmetric about 1 hid it |
+
+The two draws that changed nothing:
+- a seed line in the diffpair bench (`set rndseed=1` in its .control):
+  not a gap. ngspice draws the kit's mismatch while it reads the circuit,
+  under signoff's own seed, before .control runs, so no figure moves; kept
+  as bench_diffpair_rndseed.patch, a listed survivor
+  (nutcap:mutant:bench_diffpair_rndseed).
+- the tgate bench's Ron loop one level short: a gap. Its worst is not at
+  2.65 V on the kit's devices, so the row's verdict did not move, but a
+  level left out of a row is a level no longer judged; the known-answer
+  fixture's Ron is largest at 2.65 V and the test counts five values
+  (bench_tgate_ron_loop_short.patch, caught).
