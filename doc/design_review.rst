@@ -64,3 +64,26 @@ bot_fb_p, bot_in_n and bot_fb_n beside top_p, top_n and phi1 to phi3; the
 pedestal is the two-plate formula; its one-point check is against minus the
 output form. Written into the transfer bench's notes in ``signoff/sha.toml``;
 the bench and the SHA are not built.
+
+Review of the op-amp's first cut and of plan section 14
+=======================================================
+
+The findings F6 to F8 and R14 to R18 (the design review, "Review of the
+op-amp's first cut, and of plan section 14"), each with what covers it in
+the project now; doc/review.md holds the same rows with where each is built.
+
+=======  ===========================================================  ==========================================================
+finding  what it says                                                 covered by
+=======  ===========================================================  ==========================================================
+F6       four op-amp rows listed out of reach on an estimate          signoff/pending and doc/attempts/opamp.md: unmet, not out
+                                                                      of reach, each reason naming its run; no test reads them
+F7       the hand model miscounts the switches and the hold load      nothing yet: the switch-set fixture is not built (pending
+                                                                      nutcap:analysis:sizing names the three figures)
+F8       two configurations share one bench name                      tests/configs.test (configs-bench-files, -clash, -garbled)
+R14      S3a's resistance sits inside the hold loop                   nothing yet: no bench has the hold switches' Ron in beta
+R15      nothing makes the hold outlast the read                      nothing yet: the clocks bench is not built
+R16      a class-AB input stage cannot speed the outputs              nothing yet: the re-planned op-amp is not drawn
+R17      a row once met fails CI when missed                          the SHA's rows are all open; architectures are tried in
+                                                                      analysis/attempts/ before a row is held
+R18      the run budget passes CI's 60 minutes                        doc/budget.md, "Against 60 minutes on 2 cores"
+=======  ===========================================================  ==========================================================
