@@ -333,3 +333,23 @@ test opampbench-cmfb-open-check {at tt 27 C the cmfb bench's probe reads the com
     set dp [expr {abs([lindex [dict get $p pm_deg] 0] - [lindex [dict get $o pm_deg] 0])}]
     list $rc1 $rc2 [expr {$dg <= 2}] [expr {$dp <= 10}]
 }} -result {0 0 1 1}
+
+# The output_cm bench's reading against a known answer from a second run:
+# vcm raised by 10 mV (a .param after the deck's own, as signoff's corner
+# .params come) moves the op-amp's output common mode with it (cmref comes
+# from a replica whose inputs sit at vcm, and the CMFB's Cs is referred to
+# vcm), so each of the four err_mv values moves by +10 mV; at tt 27 C on
+# the schematic they moved by 9.84 and 9.88 mV.  Within 1 mV: err_mv in
+# volts (0.0099) or with its sign flipped (-10) fails.
+test opampbench-output-cm-known {vcm 10 mV higher moves each of the output_cm bench's four err_mv values by +10 mV within 1 mV} -body {opampbench::local {
+    set out {}
+    foreach v {1.65 1.66} {
+        lassign [opampbench::bench opamp_output_cm ".param vcm=$v"] rc text
+        set d [opampbench::figures $text]
+        if {$rc != 0 || ![dict exists $d err_mv]} { error "output_cm at vcm $v: rc $rc, no err_mv" }
+        lappend out [dict get $d err_mv]
+    }
+    lassign $out a b
+    if {[llength $a] != 4 || [llength $b] != 4} { error "[llength $a] and [llength $b] values, not 4" }
+    lmap x $a y $b {expr {abs(($y - $x) - 10.0) < 1.0}}
+}} -result {1 1 1 1}

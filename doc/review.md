@@ -58,7 +58,7 @@ tests/mutants/, caught or listed in signoff/pending:
 | the DC-gain check's lower limit with its sign flipped | sizing_gain_check_sign.patch | see `make mutants` | yes |
 | tgate_s2_ron at -40 and 27 C only | rows_tgate_ron_two_temps.patch | see `make mutants` | yes: the tgate rows' corner-temperatures were untested |
 | the diffpair bench printing offset_mv in volts | bench_diffpair_offset_volts.patch | tests/bench_known.test (benchknown-diffpair) | yes: the row would read 1000 x small |
-| the output_cm bench printing err_mv in volts | none yet | none: the op-amp benches' known-answer tests are not written | yes, open |
+| the output_cm bench printing err_mv in volts | bench_output_cm_volts.patch | tests/opamp_bench.test (opampbench-output-cm-known: vcm 10 mV higher moves each err_mv by +10 mV, a second run of the bench) | yes |
 | the tgate bench's injection devices with phi and phib swapped | bench_tgate_qinj_phib.patch | tests/bench_known.test (benchknown-tgate) | yes: the row is pending (tgate_s2_qinj), so signoff would not show it |
 | the caparray bench's ratio written as Cfb/Cin | bench_caparray_ratio_inverted.patch | tests/bench_known.test (benchknown-caparray), Cin unequal to Cfb in the fixture | yes: limits symmetric about 1 hid it |
 
