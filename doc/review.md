@@ -54,9 +54,9 @@ tests/mutants/, caught or listed in signoff/pending:
 
 | mistake | patch | caught by | a gap? |
 |---|---|---|---|
-| the Vdsat check of analysis/sizing.tcl skipping ss 125 C | sizing_vdsat_no_ss125.patch | see `make mutants` | yes: a corner of the analysis's own checks was untested |
-| the DC-gain check's lower limit with its sign flipped | sizing_gain_check_sign.patch | see `make mutants` | yes |
-| tgate_s2_ron at -40 and 27 C only | rows_tgate_ron_two_temps.patch | see `make mutants` | yes: the tgate rows' corner-temperatures were untested |
+| the Vdsat check of analysis/sizing.tcl skipping ss 125 C | sizing_vdsat_no_ss125.patch | tests/sizing_checks.test (szcheck-vdsat-corner: Vdsat 0.3251 V at one corner of one source type fails naming it; 0.325 V passes) | yes: a corner of the analysis's own checks was untested |
+| the DC-gain check's lower limit with its sign flipped | sizing_gain_check_sign.patch | tests/sizing_checks.test (szcheck-gain: 0.01 dB under the lower limit fails, 0.01 dB over passes) | yes |
+| tgate_s2_ron at -40 and 27 C only | rows_tgate_ron_two_temps.patch | tests/rows.test (rows-at: every row of primitives.toml at -40, 27 and 125 C or over its declared samples) | yes: the tgate rows' corner-temperatures were untested |
 | the diffpair bench printing offset_mv in volts | bench_diffpair_offset_volts.patch | tests/bench_known.test (benchknown-diffpair) | yes: the row would read 1000 x small |
 | the output_cm bench printing err_mv in volts | bench_output_cm_volts.patch | tests/opamp_bench.test (opampbench-output-cm-known: vcm 10 mV higher moves each err_mv by +10 mV, a second run of the bench) | yes |
 | the tgate bench's injection devices with phi and phib swapped | bench_tgate_qinj_phib.patch | tests/bench_known.test (benchknown-tgate) | yes: the row is pending (tgate_s2_qinj), so signoff would not show it |
