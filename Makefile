@@ -120,8 +120,9 @@ check-structure: layout
 
 # ---- test: own tests, the planted mistakes, then every sign-off configuration ----
 # `make mutants` runs the suite once a mutant, stopping at the first failing
-# file: 43 of them took 1.8 core-minutes (doc/budget.md), inside the 3
-# core-minutes set for it, so `make test` runs it.
+# file: 58 of the 62 took about 37 core-minutes at commit 890fb81, far over
+# the 3 core-minutes set for it (doc/budget.md, "Against 60 minutes on 2
+# cores"; signoff/pending nutcap:budget:mutants); `make test` runs it.
 # signoff's last line is the verdict: SIGNOFF PASS is signed off; OPEN means
 # all that failed stands in signoff/pending; FAIL or ERROR fails the target.
 CONFIGS = primitives opamp sha

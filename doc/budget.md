@@ -107,10 +107,50 @@ bench's start is the first to shorten: each sample could start from the
 nominal's settled state instead of the servo's guess.
 `.ci/run` on a clean clone of commit 5b411b1 (all of `make test`: the own
 tests, 53 planted mistakes, the three sign-off configurations) took 14.1
-minutes wall and 44 core-minutes on the 8-core machine. and by the op-amp's own tests (tests/opamp_bench.test, about
-17 core s, 7 ngspice runs).
+minutes wall and 44 core-minutes on the 8-core machine. The op-amp's own
+tests (tests/opamp_bench.test) then took about 17 core s in 7 ngspice runs.
 
-`make mutants` now holds 51 planted mistakes (the five of analysis/opamp.tcl
-and three of the ac bench added with the op-amp); in `.ci/run` on a clean
-clone of the op-amp's first commit, 48 of them (the ac bench's three came
-after), all caught.
+## Against 60 minutes on 2 cores (design review R18)
+
+CI must end within 60 minutes on 2 cores: 120 core-minutes at the most, and
+the plan (section 5) budgets about 100 in all, so that the SHA's benches,
+its faults' remakes and the stretched settling period fit. Each step of
+`make test`, measured one after the other in a clean clone of commit
+890fb81 on the 8-core machine while two other ngspice jobs shared it
+(`/usr/bin/time -f %e,%U,%S` around each make target and each `signoff
+run`; core s = user + system):
+
+| step | command | wall s | core s | plan's target, core-minutes |
+|---|---|---|---|---|
+| netlists and doc/sizing.md | `make views` | 13.2 | 13.2 | |
+| layouts, 13 cells | `make layout` | 5.5 | 5.5 | 6 (DRC, LVS, PEX and layouts) |
+| own tests, 303 | `make tests` | 100.2 | 100.2 | 6 (own tests and planted mistakes) |
+| structure check | `make check-structure` | 0.8 | 0.8 | |
+| planted mistakes, 58 of 62 | `make mutants` (JOBS=2), stopped after 58 | about 1 130 | about 2 250 | (in the 6 above) |
+| primitives.toml | `signoff run` (commit 39b7895, doc above) | 40 | 294 | 25 (primitive and op-amp benches) |
+| opamp.toml, schematic | `signoff run` (commit 39b7895, above) | 142 | 1 122 | (in the 25 above) |
+
+The planted mistakes are now the largest step: about 37 core-minutes,
+against 1.8 core-minutes for 43 of them at commit ddc5a7f. The suite grew
+from 12 to 100 core s, most of it tests/opamp_bench.test's ngspice runs
+(about 95 core s), and tests/mutants/run.sh runs first every test file
+that names the patched file: the fifteen mistakes in analysis/sizing.tcl
+each run tests/opamp_bench.test (which runs sizing.tcl) before
+tests/sizing.test catches them, 105 to 126 s each, where a mistake caught
+in its own file takes about 5 s. Ordering the files that name the patch by
+their cost would bring the step back near 5 core-minutes without changing
+whether any mistake is caught; it is listed in signoff/pending
+(nutcap:budget:mutants).
+
+Sum now: about 37 + 1.7 + 0.3 + 5 + 19 = 63 core-minutes, about 32
+minutes on 2 cores, inside the 60. Projection (plan section 5's table,
+calibrated at about 4.8 us a device a time point): the extracted op-amp's
+benches about 1.5 x the schematic's, 28 core-minutes; the SHA's benches
+(settling 8, transfer 20, noise 3, power, droop and clocks 6, fft 14, the
+faults 8, trnoise and CACE 4) about 63 core-minutes; with the primitives'
+5 and the own tests' 2 that is about 98 core-minutes, plus the planted
+mistakes: at 37 the total passes 120, so the mutants' order is to be fixed
+before the SHA's benches land; at 5 it is about 103 core-minutes, about
+52 minutes on 2 cores.
+
+`make mutants` holds 62 planted mistakes at commit 6bbfb72.

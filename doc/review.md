@@ -58,7 +58,7 @@ tests/mutants/, caught or listed in signoff/pending:
 | the DC-gain check's lower limit with its sign flipped | sizing_gain_check_sign.patch | tests/sizing_checks.test (szcheck-gain: 0.01 dB under the lower limit fails, 0.01 dB over passes) | yes |
 | tgate_s2_ron at -40 and 27 C only | rows_tgate_ron_two_temps.patch | tests/rows.test (rows-at: every row of primitives.toml at -40, 27 and 125 C or over its declared samples) | yes: the tgate rows' corner-temperatures were untested |
 | the diffpair bench printing offset_mv in volts | bench_diffpair_offset_volts.patch | tests/bench_known.test (benchknown-diffpair) | yes: the row would read 1000 x small |
-| the output_cm bench printing err_mv in volts | bench_output_cm_volts.patch | tests/opamp_bench.test (opampbench-output-cm-known: vcm 10 mV higher moves each err_mv by +10 mV, a second run of the bench) | yes |
+| the output_cm bench printing err_mv in volts | bench_output_cm_volts.patch | tests/opamp_known.test (opampknown-output-cm: the bench on ideal ota and cmfb cells with a 7.3 mV common-mode error put in) and tests/opamp_bench.test (opampbench-output-cm-known: vcm 10 mV higher moves each err_mv by +10 mV) | yes |
 | the tgate bench's injection devices with phi and phib swapped | bench_tgate_qinj_phib.patch | tests/bench_known.test (benchknown-tgate) | yes: the row is pending (tgate_s2_qinj), so signoff would not show it |
 | the caparray bench's ratio written as Cfb/Cin | bench_caparray_ratio_inverted.patch | tests/bench_known.test (benchknown-caparray), Cin unequal to Cfb in the fixture | yes: limits symmetric about 1 hid it |
 
@@ -73,3 +73,21 @@ The two draws that changed nothing:
   level left out of a row is a level no longer judged; the known-answer
   fixture's Ron is largest at 2.65 V and the test counts five values
   (bench_tgate_ron_loop_short.patch, caught).
+
+Every figure of the eight op-amp benches is held to a known answer by
+tests/opamp_known.test: the benches unchanged on ideal-element `ota` and
+`cmfb` cells of the same pins (tests/known/opamp.spice: a fully
+differential transconductor with a second pole, four unequal current
+limits, a level-dependent output resistance, a 3.7 mV offset, a 1 kohm
+noise resistor, known supply currents; a continuous CMFB with a 7.3 mV
+error put in), each answer in closed form but t01, which a second
+transient of the step network written apart (tests/known/opamp_step.spice)
+gives. Ten more planted mistakes in those benches' measuring lines
+(bench_ac_ad_one_side, bench_swing_edge_twice, bench_slew_20_80_swapped,
+bench_slew_t01_start, bench_cmfb_ti_inverted,
+bench_output_cm_sampling_at_hold, bench_noise_total_sum,
+bench_noise_hold_output, bench_power_vdd_only, bench_offset_at_outputs):
+all caught. Not seen by it: the output_cm bench's two sampling-phase
+readings are equal on the fixture, so swapping them would not show; the
+power and output_cm benches use the literal 3.3 V and 1.65 V, right at
+every corner of the table, wrong at another supply.
