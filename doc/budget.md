@@ -116,7 +116,7 @@ CI must end within 60 minutes on 2 cores: 120 core-minutes at the most, and
 the plan (section 5) budgets about 100 in all, so that the SHA's benches,
 its faults' remakes and the stretched settling period fit. Each step of
 `make test`, measured one after the other in a clean clone of commit
-890fb81 on the 8-core machine while two other ngspice jobs shared it
+28a5b6d on the 8-core machine while two other ngspice jobs shared it
 (`/usr/bin/time -f %e,%U,%S` around each make target and each `signoff
 run`; core s = user + system):
 
@@ -153,4 +153,4 @@ mistakes: at 37 the total passes 120, so the mutants' order is to be fixed
 before the SHA's benches land; at 5 it is about 103 core-minutes, about
 52 minutes on 2 cores.
 
-`make mutants` holds 62 planted mistakes at commit 6bbfb72.
+`make mutants` holds 73 planted mistakes at commit 690b85e (the op-amp benches' eleven added after the measurement above).
