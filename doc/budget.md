@@ -153,4 +153,4 @@ mistakes: at 37 the total passes 120, so the mutants' order is to be fixed
 before the SHA's benches land; at 5 it is about 103 core-minutes, about
 52 minutes on 2 cores.
 
-`make mutants` holds 73 planted mistakes at commit 690b85e (the op-amp benches' eleven added after the measurement above).
+`make mutants` holds 72 planted mistakes at commit 690b85e (the op-amp benches' ten and output_cm's one added after the measurement above, one of the 62 then measured being output_cm's).
