@@ -142,3 +142,108 @@ instead of AC ground) moves the opened figure the other way, to 39.06 dB.
   435 uA at DC at ss 125 C and 542 uA in the power bench, where the CMFB
   raises the p sources from 89 to 141 uA to hold the common mode against
   the unequal rising and falling currents (the drawn ota: 582 uA there).
+
+## The slew bench's anatomy at ss 125 C
+
+Figures: `tclsh analysis/slew_anatomy.tcl` at commit cc6f596 (the tree had
+uncommitted changes to other files; netlist/ota.spice, netlist/cmfb.spice,
+benches/opamp_slew.spice and tests/kit.lib as committed). The script
+generates one deck, build/anatomy/ss_125/run.sp. It holds the test kit's
+section ss (the MIM at its nominal capacitance), .temp 125 and the drawn
+netlists. After them comes the slew bench from its .param line on: its
+stimulus, circuit and measures unchanged. Only `save` lines are added ahead
+of its `tran`, and a `wrdata` of the probed vectors after its last measure.
+The figures are read from those vectors. Each output's t01 read that way
+agrees with the bench's own print of the same run within 0.02 ns; the
+script fails if it does not. Times count
+from each step (200.1 ns, outn up and outp down; 340.1 ns, back), and final
+values are those at the end of the stretched hold (304 ns, 444 ns).
+Slewing runs from the step to where d(vd)/dt, taken over 0.2 ns in the
+step's direction from 0.2 ns on, falls below 80 % of its peak. The first
+0.1 ns is the input's edge, which feeds through Cfb and kicks vd 0.49 V the
+wrong way. A time constant is a least-squares fit of ln|v - final| over the
+last stretch that approaches the final value from one side.
+
+| figure | step 1 | step 2 | a study outside the project (schematic, ss 125 C) |
+|---|---|---|---|
+| vd = outp - outn, its step | -1.994 V | +1.995 V | 2 V |
+| vd to within 0.1 % (2 mV) for good | 10.59 ns | 10.51 ns | 11.0 ns |
+| slewing (slope under 80 % of its peak 436, 449 V/us) | 5.46 ns | 5.48 ns | 4.7 ns |
+| the inn-side (step 1) or inp-side (step 2) input devices of both halves off | 0.05 to 3.74 ns | 0.05 to 3.74 ns | - |
+| each output to 0.1 % (1 mV), t01 (outn, outp) | 27.27, 27.14 ns | 26.69, 26.69 ns | 27.6 ns (signoff, the MIM at the corner's capacitance) |
+| output common mode: dip, when | -250.1 mV at 5.29 ns | -250.8 mV at 5.31 ns | 255 mV |
+| output common mode back within 1 mV, 0.5 mV | 27.20, 31.55 ns | 26.69, 31.00 ns | t01 is the common mode |
+| output common mode: overshoot after it crosses its final value, time constant | +2.9 mV at 17.5 ns, 6.28 ns | +3.3 mV at 16.3 ns, 6.28 ns | - |
+| rising output: its p source at rest, greatest while slewing | 88.3, 187.8 uA | 87.6, 195.6 uA | 88 uA, 194 uA |
+| rising output: its n sink | off 0.37 to 7.84 ns | off 2.73 to 7.64 ns | - |
+| falling output: its n sink, greatest while slewing | 440.9 uA | 448.1 uA | up to 456 uA |
+| net current into each output at the peak slope (rising, falling) | +176, -260 uA | +184, -267 uA | - |
+| cmc (the CMFB's push): kick | -167.8 mV | -168.3 mV | - |
+| vcn: kick, back within 1 mV, time constant | +181.6 mV, 37.22 ns, 5.44 ns | +168.5 mV, 35.73 ns, 5.31 ns | +176 mV, -, about 6 ns |
+| vbt (tail gate): kick, back within 1 mV, time constant | -28.8 mV, 21.32 ns, 6.37 ns | -28.8 mV, 20.82 ns, 6.30 ns | - |
+| tail current (XMT): rest, greatest, least | 194.3, 248.9, 187.6 uA | 194.6, 248.9, 187.4 uA | - |
+| vcp: kick, back within 1 mV, time constant | +19.8 mV, 16.56 ns, 2.75 ns | +57.2 mV, 16.61 ns, 2.59 ns | - |
+| folding node of the rising side (fa, fb): kick | +2268 mV | +2272 mV | - |
+
+The nets tied to vcn (the folding nodes, the mirrors' xr nodes and the
+replica's fr and xrr) recover with its time constant, 5.0 to 5.4 ns. The
+nets tied to vbt (tailr, the p sources' drains, cmc and the output common
+mode) recover with vbt's, 6.1 to 6.4 ns. Every probed net is back within
+1 mV by 37.2 ns, inside the 104 ns hold.
+
+The devices that leave saturation (|vds| < vdsat, BSIM4's vdsat) or turn
+off (|id| under 1 % of its rest value), in ns from the step. The 18 dummies
+(gate on their bulk) are not probed, nor the cmfb's switches. The other 17
+of the ota's 33 active fets stay in saturation and on through both steps.
+
+| device | what it is | step 1 | step 2 |
+|---|---|---|---|
+| xa.xm1 | half a, inp input, drain fa | out of saturation 2.32 to 5.95 | off 0.05 to 3.74 |
+| xa.xm2 | half a, inn input, drain fb | off 0.05 to 3.74 | out of saturation 2.60 to 5.84 |
+| xb.xm1 | half b, inp input, drain rb | - | off 0.05 to 3.74 |
+| xb.xm2 | half b, inn input, drain ra | off 0.05 to 3.75 | - |
+| xna.xm1 | mirror a, reference source | out of saturation 8.41 to 9.79 | out of saturation 0.11 to 5.81 |
+| xna.xm2 | mirror a, folding-node source | - | out of saturation 0.13 to 5.71 |
+| xna.xm3 | mirror a, reference cascode | out of saturation 3.54 to 4.68 | - |
+| xna.xm4 | mirror a, output cascode (outn's n sink) | off 0.37 to 7.84; out of saturation 1.38 to 1.53, 6.07 to 6.18 | - |
+| xnb.xm1 | mirror b, reference source | out of saturation 0.12 to 6.36 | out of saturation 8.36 to 9.32 |
+| xnb.xm2 | mirror b, folding-node source | out of saturation 0.14 to 6.39 | - |
+| xnb.xm3 | mirror b, reference cascode | - | out of saturation 3.39 to 4.90 |
+| xnb.xm4 | mirror b, output cascode (outp's n sink) | out of saturation 5.79 to 7.10 | off 2.73 to 7.64; out of saturation 0.05 to 0.26, 6.73 to 6.82 |
+| XMPA, XMPB | p sources of outn, outp | out of saturation 3.80 to 6.66, 4.57 to 5.75 | out of saturation 4.17 to 6.02, 4.76 to 5.93 |
+| XMCA | p cascode of outn | out of saturation 8.01 ns to the end of the hold | out of saturation from rest to 1.19 |
+| XMR1N | the replica's mirror, reference source | out of saturation 8.33 to 9.91 | out of saturation 8.51 to 9.02 |
+
+XMCA stays out of saturation for the whole hold with outn at 2.65 V: at
+304 ns its |vds| is 0.236 V against a vdsat of 0.273 V. The swing bench's
+upper edge puts an output at that same 2.65 V.
+
+What limits the settling. The differential output is within 0.1 % after
+10.6 ns, and half of that time is slewing. For 3.7 ns the input devices of
+one side are off, and the rising output has only its p source: 88 uA at
+rest, 188 to 196 uA once the CMFB has pulled cmc down by 168 mV. Its own n
+sink is off for 7.5 ns (step 1) and 4.9 ns (step 2). On the falling output,
+the n sink pulls up to 441 to 448 uA. That imbalance of about 250 uA puts
+the common mode 250 mV down at 5.3 ns. The CMFB brings the common mode
+through its final value by 13.3 ns. Its last 3 mV then recover with the
+tail gate vbt's time constant (6.28 against 6.3 ns). The tail node falls
+360 mV and pulls vbt down 29 mV, by way of XMT's gate-drain capacitance, and
+the tail current rises to 249 uA. It is then 7 uA short at about 9 ns. A
+single diode at about 10 uA holds vbt. vcn's larger kick, +182 mV, rises
+and falls with the rising side's folding node, which swings 2.27 V (through
+the n cascodes' gate capacitance, it seems; not split here). vcn recovers
+faster (5.4 ns), and by itself it does not set t01. Runs while designing
+(not kept) added a 100 pF capacitor to the same deck. With vbt bypassed to
+vdd, t01 fell from 27.3 to 20.2 and 19.4 ns (steps 1 and 2). With vbt and
+vcn bypassed (vcn to ground) it fell to 17.4 and 16.7 ns. vcn alone
+(27.7, 27.3 ns) or vcp alone (27.3, 26.9 ns) moved nothing. So about 10 ns
+of t01's 27 ns is the bias nets' recovery. The other 17 ns are the slewing
+(5.5 ns) and the common-mode dip's recovery through the CMFB. For the
+re-planned op-amp this asks for three things. First, a pull-up as strong as
+the pull-down while slewing, so that the common mode does not dip and the
+CMFB has nothing to recover. Second, that pull-up from boost paths that
+carry no current at rest, so that the rest current, the noise and the
+already exceeded power row do not pay for it; the starved mirror's folding
+node, which rises 2.27 V, could turn them on. Third, vbt and vcn bypassed or
+stiffly driven: a diode at 10 uA cannot hold a gate that a 20-finger tail or
+the n cascodes kick.

@@ -37,7 +37,7 @@ The cases of the second review of the plan are in doc/design_review.rst.
 
 | F/R | finding | where | shown by | state |
 |---|---|---|---|---|
-| F6 | four op-amp rows listed out of reach on an estimate and a misread bench | signoff/pending rows opamp_ugf, opamp_sr, opamp_t01, opamp_noise; doc/attempts/opamp.md | the rows' reasons now say unmet, not out of reach, with the commits of their runs (signoff at 39b7895, the attempts at 76cbd0e); no test reads a pending reason | reasons corrected; the slew bench's anatomy on the drawn op-amp (differential against per-output settling) is not yet in doc/opamp.md: no run of it is recorded |
+| F6 | four op-amp rows listed out of reach on an estimate and a misread bench | signoff/pending rows opamp_ugf, opamp_sr, opamp_t01, opamp_noise; doc/attempts/opamp.md | the rows' reasons now say unmet, not out of reach, with the commits of their runs (signoff at 39b7895, the attempts at 76cbd0e); no test reads a pending reason | reasons corrected; the slew bench's anatomy on the drawn op-amp in doc/opamp.md (`tclsh analysis/slew_anatomy.tcl`, its measuring procs held by tests/slew_anatomy.test and three planted mistakes): the differential within 0.1 % in 10.59 ns, t01 the common mode's recovery |
 | F7 | the hand model miscounts the switches and the hold load | analysis/sha.tcl (switches, power, CL,eff) | none yet: the switch-set fixture that is to hold the hand to a transistor run (architecture, section 14, decision 1) is not built | open: pending nutcap:analysis:sizing names the three figures (gate charge, drivers, S3a's capacitance) |
 | F8 | two configurations share one bench name | every bench file named for its block: benches/opamp_*.spice (bench names opamp_*), sha.toml's decks benches/sha_*.spice | tests/configs.test: configs-bench-files (every deck, post script and bench name in one configuration and named for its block), configs-bench-clash (the old clash, found in either order), configs-bench-garbled | fixed (commit 1ced25b) |
 | R14 | S3a's resistance sits inside the hold loop (noise and a pole in beta) | the re-planned op-amp's hold loop, with S3a and S3b at their .op on-resistances | none yet: the op-amp benches take beta from capacitors only | open: no bench includes the hold switches' Ron; the switch-set fixture is not built |
