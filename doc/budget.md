@@ -153,4 +153,4 @@ mistakes: at 37 the total passes 120, so the mutants' order is to be fixed
 before the SHA's benches land; at 5 it is about 103 core-minutes, about
 52 minutes on 2 cores.
 
-`make mutants` holds 72 planted mistakes at commit 690b85e (the op-amp benches' ten and output_cm's one added after the measurement above, one of the 62 then measured being output_cm's).
+`make mutants` held 58 planted mistakes at commit 28a5b6d (58 of them timed above) and holds 75 at commit ec1d371. `.ci/run` on a clean clone of ec1d371 (empty HOME; 351 tests, 75 planted mistakes, the three configurations) took 31.9 minutes wall and 75 core-minutes on the 8-core machine, two other clean-clone runs sharing it for most of that time: inside the 120 core-minutes, above the 63 summed here, most of the difference the planted mistakes added since.
