@@ -120,7 +120,7 @@ check-structure: layout
 
 # ---- test: own tests, the planted mistakes, then every sign-off configuration ----
 # `make mutants` runs the suite once a mutant, stopping at the first failing
-# file: 58 of the 62 took about 37 core-minutes at commit 28a5b6d, far over
+# file: its 58 took about 37 core-minutes at commit 28a5b6d, far over
 # the 3 core-minutes set for it (doc/budget.md, "Against 60 minutes on 2
 # cores"; signoff/pending nutcap:budget:mutants); `make test` runs it.
 # signoff's last line is the verdict: SIGNOFF PASS is signed off; OPEN means

@@ -126,7 +126,7 @@ run`; core s = user + system):
 | layouts, 13 cells | `make layout` | 5.5 | 5.5 | 6 (DRC, LVS, PEX and layouts) |
 | own tests, 303 | `make tests` | 100.2 | 100.2 | 6 (own tests and planted mistakes) |
 | structure check | `make check-structure` | 0.8 | 0.8 | |
-| planted mistakes, 58 of 62 | `make mutants` (JOBS=2), stopped after 58 | about 1 130 | about 2 250 | (in the 6 above) |
+| planted mistakes, 58 | `make mutants` (JOBS=2), each timed from its own logs | about 1 130 | about 2 250 | (in the 6 above) |
 | primitives.toml | `signoff run` (commit 39b7895, doc above) | 40 | 294 | 25 (primitive and op-amp benches) |
 | opamp.toml, schematic | `signoff run` (commit 39b7895, above) | 142 | 1 122 | (in the 25 above) |
 
@@ -153,4 +153,4 @@ mistakes: at 37 the total passes 120, so the mutants' order is to be fixed
 before the SHA's benches land; at 5 it is about 103 core-minutes, about
 52 minutes on 2 cores.
 
-`make mutants` held 58 planted mistakes at commit 28a5b6d (58 of them timed above) and holds 75 at commit ec1d371. `.ci/run` on a clean clone of ec1d371 (empty HOME; 351 tests, 75 planted mistakes, the three configurations) took 31.9 minutes wall and 75 core-minutes on the 8-core machine, two other clean-clone runs sharing it for most of that time: inside the 120 core-minutes, above the 63 summed here, most of the difference the planted mistakes added since.
+`make mutants` held 58 planted mistakes at commit 28a5b6d and holds 75 at commit ec1d371. `.ci/run` on a clean clone of ec1d371 (empty HOME; 351 tests, 75 planted mistakes, the three configurations) took 31.9 minutes wall and 75 core-minutes on the 8-core machine, two other clean-clone runs sharing it for most of that time: inside the 120 core-minutes, above the 63 summed here, most of the difference the planted mistakes added since.
