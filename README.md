@@ -130,7 +130,10 @@ review F6: the first reading took the switch set at the hand's 1.19 mW).
 device table (a recycling folded cascode with gain boosting, Cin = Cfb =
 0.55 pF, 400 uA in the op-amp), each row of the locked table with its
 predicted figure. By this first cut the noise, power, area, mismatch and
-pedestal rows close and the settling and gain rows do not: by hand the switches and
+pedestal rows close by hand (the noise row only by hand: the drawn op-amp's
+own noise, 176.5 to 235.4 uV in opamp_noise, already exceeds the row's
+200 uV at ff 125 C; `signoff run signoff/opamp.toml` at commit 39b7895)
+and the settling and gain rows do not: by hand the switches and
 their drivers take 1.2 mW of the 3 mW (a transistor-level study measured 0.47 to
 0.66 mW with the dummies dropped where architecture section 14 drops them), and what is left for the op-amp settles
 to 0.05 % in 10.75 ns against an 8 ns hold (`doc/attempts/sha_settling_1.md`,

@@ -29,7 +29,7 @@ the new names.
 | cmfb_gain | opamp_cmfb.gain_db | >= 58.2 dB | - | 39.7 dB | ss -40 C | 39.7 to 51.2 |
 | cmfb_ugf | opamp_cmfb.ugf_mhz | >= 38.2 MHz | - | 63.4 MHz (met) | ss 125 C | 63.4 to 77.6 |
 | cmfb_pm | opamp_cmfb.pm_deg | >= 65.6 deg | - | 81.9 deg (met) | ff -40 C | 81.9 to 82.2 |
-| opamp_output_cm | opamp_output_cm.err_mv | +-20 mV | - | -17.2 mV (met) | tt 125 C | -17.2 to +13.8 (36 values, 34 distinct) |
+| opamp_output_cm | opamp_output_cm.err_mv | +-20 mV | - | -17.2 mV (met on the schematic with the bench's 9.4 ns hold only; it fails with the hand analysis's 8.00 ns hold, and at ss -40 C with the primitives extracted: below) | tt 125 C | -17.2 to +13.8 (36 values, 34 distinct) |
 | opamp_noise | opamp_noise.total_uv | <= 137.7 uV | 135.0 uV | 235.4 uV | ff 125 C | 176.5 to 235.4 |
 | opamp_power | opamp_power.total_mw | <= 1.587 mW | 1.584 mW | 1.920 mW | ss 125 C | 1.79 to 1.92 |
 | opamp_offset | opamp_offset.vos_mv | +-18.65 mV | sigma 4.665 mV | +11.7 mV (met) | tt 27 C, sample 30 | -10.1 to +11.7 (40 samples) |
@@ -114,18 +114,34 @@ instead of AC ground) moves the opened figure the other way, to 39.06 dB.
   current moves to the b half of the same gate, the other mirror's
   reference, which drives the falling side harder still.
 - Common mode. In the first cut cmref was a replica of one p source finger
-  and its cascode, fed from ibias: at DC with an ideal loop it left -12.7
-  to +11.5 mV over the corners, because the p sources' current follows the
-  tail and the mirror ratio, not ibias; the end of each sampling phase added
-  the slewing's unrecovered kick. The drawn replica of the half circuit
-  follows both, and Cs at half of Cc loads the outputs less in the sampling
-  phase: the row is met at every corner-temperature (-17.2 to +13.8 mV,
-  2.8 mV of margin at tt 125 C). The common-mode loop gain at 1 kHz (39.7 to
-  51.2 dB against 58.2 dB) is limited by the ota's negative common-mode
-  output resistance in the hold configuration: Cfb feeds about half of the
-  output common mode back to the inputs, and the tail's low output
-  resistance turns it into output current (a reading from the DC operating
-  points while designing, not a bench).
+  and its cascode, fed from ibias: at DC with an ideal loop it left -12.7 to
+  +11.5 mV over the corners, because the p sources' current follows the tail
+  and the mirror ratio, not ibias; the end of each sampling phase added the
+  slewing's unrecovered kick. The drawn replica of the half circuit follows
+  both, and Cs at half of Cc loads the outputs less in the sampling phase:
+  the row is met on the schematic with the bench's 9.4 ns hold only (-17.2
+  to +13.8 mV over the corner-temperatures, 2.8 mV of margin at tt 125 C);
+  it fails with the hand analysis's 8.00 ns hold, and at ss -40 C with the
+  primitives extracted. The bench's phi3 is high from its rising edge to
+  T/2 - gap (gap 0.5 ns, 100 ps edges) and is read 9.2 ns after the step,
+  where the common mode that the full-scale step pulled down is still
+  recovering steeply (at ss -40 C it dips 201 mV 6.2 ns after the step and
+  climbs 85 mV from 7.9 to 9.0 ns: the bench with those readings added, run
+  while designing, not kept), so the hold's length decides the reading. With
+  gap 1.9 ns (an 8.0 ns hold, read 0.2 ns before its end, the reading
+  instants moved with it) it reads -100.8 mV at ss -40 C and -70.1 mV at tt
+  125 C; with gap 0.5 ns and the extracted diffpair, mirror_n, mimcap_100f,
+  mimcap_50f and tgate_min (the netlists of `signoff run
+  signoff/primitives.toml --only pex`) in place of their schematics,
+  -26.6 mV at ss -40 C (`signoff sim signoff/opamp.toml opamp_output_cm
+  --schematic --corner ss --at temp=-40`, and tt at 125, on copies of commit
+  c991730 so changed; runs while designing, not kept; the same command on
+  the unchanged bench reads -11.1 mV and -17.2 mV). The common-mode loop
+  gain at 1 kHz (39.7 to 51.2 dB against 58.2 dB) is limited by the ota's
+  negative common-mode output resistance in the hold configuration: Cfb
+  feeds about half of the output common mode back to the inputs, and the
+  tail's low output resistance turns it into output current (a reading from
+  the DC operating points while designing, not a bench).
 - Noise. Split by device at ff 125 C with ngspice's per-device noise
   summary (`noise ... 1` on the noise bench of commit 39b7895, the test
   kit with the MIM nominal; while designing, not a bench), the mirror's

@@ -91,3 +91,9 @@ all caught. Not seen by it: the output_cm bench's two sampling-phase
 readings are equal on the fixture, so swapping them would not show; the
 power and output_cm benches use the literal 3.3 V and 1.65 V, right at
 every corner of the table, wrong at another supply.
+
+## The documents against the drawn op-amp
+
+| claim | state |
+|---|---|
+| noise, settling and output common mode | restated: the op-amp alone misses noise (235.4 uV against 200) and settling (10.59 ns to 0.1 % against an 8.00 ns hold); opamp_output_cm is met only with its bench's 9.4 ns hold |

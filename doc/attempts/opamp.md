@@ -131,8 +131,11 @@ without it their transients start at 125 C on the second DC solution.
   cascodes' resistance, lowers the loop gain (boost, 35.6 dB). Not shown out
   of reach: the levers left are a cascoded tail (no headroom at ss -40 C
   as drawn) and equal drain voltages for the a and b halves.
-- opamp_output_cm: **met by cm_rep**, and drawn (commit 39b7895): -17.2 to
-  +13.8 mV over the 9 corner-temperatures in signoff (doc/opamp.md).
+- opamp_output_cm: **met by cm_rep** on the schematic with the bench's
+  9.4 ns hold only, and drawn (commit 39b7895): -17.2 to +13.8 mV over the
+  9 corner-temperatures in signoff; it fails with the hand analysis's
+  8.00 ns hold, and at ss -40 C with the primitives extracted (doc/opamp.md,
+  "What the figures say").
 - opamp_power: best 1.721 mW (speed_b2, ff 125 C) against 1.587 mW; the
   drawn ota 1.929 mW (its replica adds about 37 uA). Not out of reach: the
   first cut draws 435 uA at DC at ss 125 C (1.44 mW) and 542 uA in the
